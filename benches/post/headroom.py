@@ -1,0 +1,124 @@
+import argparse
+import math
+import re
+
+import waves
+
+CURRENT_FLOOR = 10e-9
+WANTED = ("vds", "vdsat", "id")
+
+TYPE_LINE = re.compile(r" (\w+): (.+)")
+NAME_LINE = re.compile(r"(\S+):")
+MODEL_LINE = re.compile(r" +model += (\S+)")
+VALUE_LINE = re.compile(r" +(\w+) +(\S+)")
+
+
+def number(word, where):
+    try:
+        value = float(word)
+    except ValueError:
+        raise waves.BadData(f"{where}: not a number: {word}") from None
+    if not math.isfinite(value):
+        raise waves.BadData(f"{where}: {word} is not finite")
+    return value
+
+
+# default layout, three devices side by side, names cut to 21 characters
+def columns(lines, index, devices, where):
+    rows = [lines[index + step].split() if index + step < len(lines) else [] for step in (0, 1)]
+    if [row[:1] for row in rows] != [["device"], ["model"]] or len(rows[0]) != len(rows[1]):
+        raise waves.BadData(f"{where(index)}: a show table must start with its device and model lines")
+    table = [{"name": name} for name in rows[0][1:]]
+
+    index += 2
+    while index < len(lines) and lines[index].strip():
+        words = lines[index].split()
+        if len(words) != len(table) + 1 or not re.fullmatch(r"\w+", words[0]):
+            raise waves.BadData(f"{where(index)}: not a row of {len(table)} values: {lines[index].strip()}")
+        for device, word in zip(table, words[1:]):
+            device[words[0].lower()] = number(word, where(index))
+        index += 1
+    devices += table
+    return index
+
+
+# altshow layout, one device a block under its full name
+def single(lines, index, devices, where):
+    device = {"name": NAME_LINE.fullmatch(lines[index - 1])[1]}
+    if index >= len(lines) or not MODEL_LINE.fullmatch(lines[index]):
+        raise waves.BadData(f"{where(index)}: the model line of {device['name']} is missing")
+
+    index += 1
+    while index < len(lines) and lines[index].strip() and not NAME_LINE.fullmatch(lines[index]):
+        value = VALUE_LINE.fullmatch(lines[index])
+        if not value:
+            raise waves.BadData(f"{where(index)}: not a value of {device['name']}: {lines[index].strip()}")
+        device[value[1].lower()] = number(value[2], where(index))
+        index += 1
+    devices.append(device)
+    return index
+
+
+def parse(path):
+    if not path.is_file():
+        raise waves.BadData(f"{path} is missing")
+    lines = path.read_text().splitlines()
+
+    def where(index):
+        return f"{path} line {index + 1}"
+
+    devices, index = [], 0
+    while index < len(lines):
+        line = lines[index]
+        if not line.strip():
+            index += 1
+        elif TYPE_LINE.fullmatch(line):
+            index = columns(lines, index + 1, devices, where)
+        elif NAME_LINE.fullmatch(line):
+            index = single(lines, index + 1, devices, where)
+        else:
+            raise waves.BadData(f"{where(index)}: not part of a show table: {line.strip()}")
+
+    if not devices:
+        raise waves.BadData(f"{path} holds no show table")
+    for device in devices:
+        lacking = [name for name in WANTED if name not in device]
+        if lacking:
+            raise waves.BadData(f"{path}: {device['name']} has no {', '.join(lacking)}")
+    return devices
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("show", nargs="?", default="show.txt", help="show output, relative to SIGNOFF_DIR")
+    name = parser.parse_args().show
+
+    try:
+        folder = waves.run_folder()
+        devices = parse(folder / name)
+    except waves.BadData as error:
+        waves.fail(error)
+
+    for device in devices:
+        device["margin"] = abs(device["vds"]) - abs(device["vdsat"])
+        device["idle"] = abs(device["id"]) <= CURRENT_FLOOR
+    devices.sort(key=lambda device: (device["idle"], device["margin"]))
+
+    lines = [f"{'margin_mv':>10} {'vds_v':>11} {'vdsat_v':>11} {'id_a':>12}  device"]
+    for device in devices:
+        lines.append(f"{device['margin'] * 1e3:10.2f} {device['vds']:11.6g} {device['vdsat']:11.6g} "
+                     f"{device['id']:12.5g}  {device['name']}" + " idle" * device["idle"])
+    (folder / "headroom.txt").write_text("\n".join(lines) + "\n")
+
+    active = [device for device in devices if not device["idle"]]
+    if not active:
+        waves.note(f"no sat_margin_min_mv: none of {len(devices)} devices carries more than 10 nA")
+        return
+    worst = active[0]
+    waves.figure("sat_margin_min_mv", worst["margin"] * 1e3)
+    waves.note(f"worst device {worst['name']} margin {worst['margin'] * 1e3:.1f} mV, "
+               f"{len(active)} of {len(devices)} devices counted")
+
+
+if __name__ == "__main__":
+    main()

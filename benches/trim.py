@@ -1,0 +1,281 @@
+#!/usr/bin/env python3
+import math
+import os
+import queue
+import re
+import subprocess
+import sys
+import threading
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CODE_LIMIT = 31
+DRIFT_TEMPERATURES = (-40, 85)
+REPLY_SECONDS = 300
+
+VALUE_LINE = re.compile(r"^i\(vprobe\) = (\S+)$")
+TEMPERATURE_LINE = re.compile(r"^Doing analysis at TEMP = (\S+)")
+FAILURE_LINE = re.compile(r"error|aborted|singular matrix|timestep too small", re.IGNORECASE)
+
+DECK = """\
+eucaph trim search
+.include {header}
+.include {netlist}
+.include {core}
+.include {top}
+
+.param c5=0 c4=0 c3=0 c2=0 c1=0 c0=0
+
+* supply and bias
+vdd vdd 0 {{vdd}}
+ibias vdd bias 10u
+
+* source model, input open
+rsource in source 10Meg
+csource source 0 1
+cin in 0 0.2p
+
+* code pins
+vset5 set5 0 {{c5*vdd}}
+rset5 set5 trim5 1k
+vset4 set4 0 {{c4*vdd}}
+rset4 set4 trim4 1k
+vset3 set3 0 {{c3*vdd}}
+rset3 set3 trim3 1k
+vset2 set2 0 {{c2*vdd}}
+rset2 set2 trim2 1k
+vset1 set1 0 {{c1*vdd}}
+rset1 set1 trim1 1k
+vset0 set0 0 {{c0*vdd}}
+rset0 set0 trim0 1k
+
+xdut in out bias trim5 trim4 trim3 trim2 trim1 trim0 vdd 0 eucaph
+
+* load section
+vprobe out load_in 0
+vdd_load vdd_load 0 {{vdd}}
+ibias_load vdd_load load_bias 10u
+xload load_in load_out load_bias 0 0 0 0 0 0 vdd_load 0 eucaph
+vload load_out 0 1.0
+
+.end
+"""
+
+
+class TrimError(Exception):
+    pass
+
+
+def pin_levels(code):
+    if isinstance(code, bool) or not isinstance(code, int) or abs(code) > CODE_LIMIT:
+        raise TrimError(f"code {code!r} is outside -31 to +31")
+    magnitude = abs(code)
+    levels = {"c5": int(code < 0)}
+    for bit in (4, 3, 2, 1, 0):
+        levels[f"c{bit}"] = (magnitude >> bit) & 1
+    return levels
+
+
+def parse_value(line):
+    match = VALUE_LINE.match(line.strip())
+    if not match:
+        raise TrimError(f"garbled value line {line!r}")
+    try:
+        value = float(match.group(1))
+    except ValueError:
+        raise TrimError(f"garbled value line {line!r}") from None
+    if not math.isfinite(value):
+        raise TrimError(f"value is not finite in {line!r}")
+    return value
+
+
+def read_operating_point(reply):
+    failures = [line for line in reply if FAILURE_LINE.search(line)]
+    if failures:
+        raise TrimError(f"simulation failed: {failures[0].strip()}")
+    temperatures = [match.group(1) for match in map(TEMPERATURE_LINE.match, reply) if match]
+    values = [line for line in reply if line.startswith("i(vprobe)")]
+    if len(temperatures) != 1:
+        raise TrimError("no operating point was simulated")
+    if len(values) != 1:
+        raise TrimError(f"expected one i(vprobe) line, found {len(values)}")
+    try:
+        temperature = float(temperatures[0])
+    except ValueError:
+        raise TrimError(f"garbled temperature {temperatures[0]!r}") from None
+    return temperature, parse_value(values[0])
+
+
+def range_na(at_zero, at_top, at_bottom):
+    return 1e9 * min(at_top - at_zero, at_zero - at_bottom)
+
+
+def drift_na(at_reference, at_cold, at_hot):
+    return 1e9 * max(abs(at_cold - at_reference), abs(at_hot - at_reference))
+
+
+def choose_code(measure):
+    low, high = -CODE_LIMIT, CODE_LIMIT
+    if measure(high) <= measure(low):
+        raise TrimError("iout does not rise from code -31 to +31")
+    if measure(low) >= 0:
+        return low
+    if measure(high) <= 0:
+        return high
+
+    # binary search on the sign change, low stays below zero and high at or above it
+    while high - low > 1:
+        middle = (low + high) // 2
+        if measure(middle) < 0:
+            low = middle
+        else:
+            high = middle
+    return min((low, high), key=lambda code: abs(measure(code)))
+
+
+class Session:
+    def __init__(self, deck, log):
+        self.log = log
+        self.count = 0
+        self.lines = queue.Queue()
+        # ngspice writes its command history to $HOME in pipe mode, so HOME is the
+        # run folder to keep every file there
+        self.process = subprocess.Popen(
+            ["ngspice", "-p", str(deck)],
+            cwd=deck.parent,
+            env={**os.environ, "HOME": str(deck.parent)},
+            stdin=subprocess.PIPE,
+            stdout=subprocess.PIPE,
+            stderr=subprocess.STDOUT,
+            text=True,
+        )
+        threading.Thread(target=self.read, daemon=True).start()
+
+        try:
+            reply = self.send(["set num_threads=1"])
+            failures = [line for line in reply if FAILURE_LINE.search(line)]
+            if failures:
+                raise TrimError(f"deck did not load: {failures[0].strip()}")
+        except TrimError:
+            self.close()
+            raise
+
+    def read(self):
+        for line in self.process.stdout:
+            self.lines.put(line.rstrip("\n"))
+        self.lines.put(None)
+
+    def send(self, commands):
+        self.count += 1
+        marker = f"trim_done_{self.count}"
+        try:
+            self.process.stdin.write("\n".join([*commands, f"echo {marker}"]) + "\n")
+            self.process.stdin.flush()
+        except (BrokenPipeError, ValueError):
+            raise TrimError("ngspice has ended") from None
+
+        reply = []
+        while True:
+            try:
+                line = self.lines.get(timeout=REPLY_SECONDS)
+            except queue.Empty:
+                raise TrimError(f"no reply from ngspice in {REPLY_SECONDS} s") from None
+            if line is None:
+                failures = [text.strip() for text in reply if FAILURE_LINE.search(text)]
+                cause = f": {failures[0]}" if failures else ""
+                raise TrimError(f"ngspice ended with code {self.process.wait()}{cause}")
+            self.log.write(line + "\n")
+            if line == marker:
+                return reply
+            reply.append(line)
+
+    def current(self, code):
+        commands = [f"alterparam {name}={level}" for name, level in pin_levels(code).items()]
+        reply = self.send([*commands, "reset", "destroy all", "op", "print i(vprobe)"])
+        return read_operating_point(reply)[1]
+
+    def current_at(self, temperature):
+        # option temp followed by op (no reset) moves the temperature and keeps the
+        # mismatch draw, which matched fresh sky130 runs at that .temp and seed.
+        # a reset returns to the header's .temp, so call this after current(code)
+        reply = self.send([f"option temp={temperature}", "destroy all", "op", "print i(vprobe)"])
+        seen, value = read_operating_point(reply)
+        if seen != temperature:
+            raise TrimError(f"simulated at {seen} C, not {temperature} C")
+        return value
+
+    def close(self):
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.close()
+                self.process.wait(timeout=30)
+            except (BrokenPipeError, ValueError, subprocess.TimeoutExpired):
+                self.process.kill()
+                self.process.wait()
+
+
+def report(name, value):
+    print(f"{name} = {value:.3f}", flush=True)
+
+
+def input_paths():
+    paths = {}
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        if not os.environ.get(name):
+            raise TrimError(f"{name} is not set")
+        paths[name] = Path(os.environ[name]).resolve()
+    paths["EUCAPH_CORE"] = Path(os.environ.get("EUCAPH_CORE") or ROOT / "circuit/eucaph_core.spice").resolve()
+    paths["EUCAPH_TOP"] = Path(os.environ.get("EUCAPH_TOP") or ROOT / "circuit/eucaph.spice").resolve()
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "EUCAPH_CORE", "EUCAPH_TOP"):
+        if not paths[name].is_file():
+            raise TrimError(f"{name} file {paths[name]} not found")
+    if not paths["SIGNOFF_DIR"].is_dir():
+        raise TrimError(f"run folder {paths['SIGNOFF_DIR']} not found")
+    return paths
+
+
+def main():
+    paths = input_paths()
+    run = paths["SIGNOFF_DIR"]
+    deck = run / "trim.sp"
+    deck.write_text(
+        DECK.format(
+            header=paths["SIGNOFF_HEADER"],
+            netlist=paths["SIGNOFF_NETLIST"],
+            core=paths["EUCAPH_CORE"],
+            top=paths["EUCAPH_TOP"],
+        )
+    )
+
+    with open(run / "trim.log", "w") as log:
+        session = Session(deck, log)
+        try:
+            measured = {}
+
+            def measure(code):
+                if code not in measured:
+                    measured[code] = session.current(code)
+                return measured[code]
+
+            at_zero, at_top, at_bottom = measure(0), measure(CODE_LIMIT), measure(-CODE_LIMIT)
+            report("offset_raw_na", 1e9 * at_zero)
+            report("range_na", range_na(at_zero, at_top, at_bottom))
+
+            code = choose_code(measure)
+            trimmed = session.current(code)
+            cold, hot = [session.current_at(temperature) for temperature in DRIFT_TEMPERATURES]
+        finally:
+            session.close()
+
+    report("offset_na", 1e9 * abs(trimmed))
+    report("drift_na", drift_na(trimmed, cold, hot))
+    print(f"code = {code}", flush=True)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except TrimError as error:
+        print(f"trim: {error}", file=sys.stderr)
+        sys.exit(1)

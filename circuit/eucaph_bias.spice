@@ -1,0 +1,22 @@
+* eucaph_bias: bias lines of the core and the dac reference, all from the 10 uA on ibias
+
+.subckt eucaph_bias vbn vbp vcn vcp iref vdd vss
+
+* master lines
+xmn0 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.6 ps=20.6
+* ibias pin, 10 uA diode; every nfet source copies it at l = 4
+xmn1 vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.6 ps=20.6
+xmp0 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* 10 uA pfet diode; every pfet source copies it at l = 4
+
+* cascode gates
+xmp1 vcn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmn2 vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=1 l=7 ad=0.29 as=0.29 pd=2.6 ps=2.6
+* weak diode puts vcn one overdrive above a cascode gate
+xmn3 vcp vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.6 ps=10.6
+xmp2 vcp vcp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* one pfet_01v8 drop below vdd leaves about 0.35 V under an lvt cascode
+
+* dac reference, 32 lsb
+xmn4 iref vbn vss vss sky130_fd_pr__nfet_01v8 w=1.76 l=4 ad=0.51 as=0.51 pd=4.1 ps=4.1
+.ends eucaph_bias

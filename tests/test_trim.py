@@ -1,0 +1,242 @@
+import importlib.util
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+SCRIPT = ROOT / "benches" / "trim.py"
+STANDIN = ROOT / "tests" / "cases" / "eucaph_standin.spice"
+
+
+def load_script():
+    # loaded by path without a bytecode cache, because benches/ is no package
+    sys.dont_write_bytecode, saved = True, sys.dont_write_bytecode
+    try:
+        spec = importlib.util.spec_from_file_location("trim", SCRIPT)
+        module = importlib.util.module_from_spec(spec)
+        spec.loader.exec_module(module)
+    finally:
+        sys.dont_write_bytecode = saved
+    return module
+
+
+trim = load_script()
+
+
+def run_script(folder, top_text):
+    header = folder / "header.spice"
+    header.write_text(".option seed=1\n.temp 27\n.param vdd=1.8\n")
+    empty = folder / "empty.spice"
+    empty.write_text("* no cells\n")
+    top = folder / "top.spice"
+    top.write_text(top_text)
+    run = folder / "run"
+    run.mkdir()
+    home = folder / "home"
+    home.mkdir()
+    environment = {
+        **os.environ,
+        "HOME": str(home),
+        "SIGNOFF_HEADER": str(header),
+        "SIGNOFF_NETLIST": str(empty),
+        "SIGNOFF_DIR": str(run),
+        "SIGNOFF_CORNER": "tt_1v80_27C",
+        "SIGNOFF_PROCESS": "tt",
+        "SIGNOFF_VDD": "1.8",
+        "SIGNOFF_TEMP": "27",
+        "SIGNOFF_SEED": "1",
+        "EUCAPH_CORE": str(empty),
+        "EUCAPH_TOP": str(top),
+    }
+    return subprocess.run(
+        [sys.executable, str(SCRIPT)],
+        cwd=ROOT,
+        env=environment,
+        capture_output=True,
+        text=True,
+        timeout=120,
+    )
+
+
+def run_standin(folder, **parameters):
+    lines = [f".include {STANDIN}"] + [f".param {name}={value}" for name, value in parameters.items()]
+    return run_script(folder, "\n".join(lines) + "\n")
+
+
+def figures(result):
+    assert result.returncode == 0, result.stderr
+    values = {}
+    for line in result.stdout.splitlines():
+        name, value = line.split(" = ")
+        values[name] = float(value)
+    assert set(values) == {"offset_raw_na", "offset_na", "range_na", "drift_na", "code"}
+    return values
+
+
+def linear(offset, lsb=55e-9):
+    return lambda code: offset + lsb * code
+
+
+# pin levels
+
+def test_pin_levels_sign_and_magnitude():
+    assert trim.pin_levels(0) == {"c5": 0, "c4": 0, "c3": 0, "c2": 0, "c1": 0, "c0": 0}
+    assert trim.pin_levels(19) == {"c5": 0, "c4": 1, "c3": 0, "c2": 0, "c1": 1, "c0": 1}
+    assert trim.pin_levels(-7) == {"c5": 1, "c4": 0, "c3": 0, "c2": 1, "c1": 1, "c0": 1}
+    assert trim.pin_levels(-31) == {"c5": 1, "c4": 1, "c3": 1, "c2": 1, "c1": 1, "c0": 1}
+
+
+@pytest.mark.parametrize("code", [32, -32, 1.0, True])
+def test_pin_levels_refuse_other_codes(code):
+    with pytest.raises(trim.TrimError):
+        trim.pin_levels(code)
+
+
+# parser
+
+def test_value_line():
+    assert trim.parse_value("i(vprobe) = -1.30500e-06") == pytest.approx(-1.305e-6)
+
+
+@pytest.mark.parametrize(
+    "line",
+    [
+        "i(vprobe) = 1.2e-0x",
+        "i(vprobe) =",
+        "i(vprobe) = 1.0e-06,0.0",
+        "v(out) = 1.0e-06",
+        "i(vprobe) = nan",
+        "i(vprobe) = -inf",
+    ],
+)
+def test_value_line_refused(line):
+    with pytest.raises(trim.TrimError):
+        trim.parse_value(line)
+
+
+def test_operating_point_read():
+    reply = ["Doing analysis at TEMP = -40.000000 and TNOM = 27.000000", "i(vprobe) = 8.3e-09"]
+    assert trim.read_operating_point(reply) == (-40.0, pytest.approx(8.3e-9))
+
+
+@pytest.mark.parametrize(
+    "reply",
+    [
+        ["Doing analysis at TEMP = 27.000000 and TNOM = 27.000000",
+         "Warning from checkvalid: vector vprobe#branch is not available or has zero length."],
+        ["i(vprobe) = 1e-07"],
+        ["Doing analysis at TEMP = 27.000000 and TNOM = 27.000000",
+         "Error: Transient op failed, timestep too small",
+         "op simulation(s) aborted",
+         "i(vprobe) = 1e-07"],
+        ["Doing analysis at TEMP = 27.000000 and TNOM = 27.000000",
+         "i(vprobe) = 1e-07", "i(vprobe) = 2e-07"],
+        ["Doing analysis at TEMP = 27.000000 and TNOM = 27.000000", "i(vprobe) = nan"],
+    ],
+    ids=["missing", "no_analysis", "failed", "twice", "nan"],
+)
+def test_operating_point_refused(reply):
+    with pytest.raises(trim.TrimError):
+        trim.read_operating_point(reply)
+
+
+# figures
+
+def test_range_takes_smaller_shift():
+    assert trim.range_na(0.1e-6, 1.5e-6, -1.4e-6) == pytest.approx(1400)
+    assert trim.range_na(0.1e-6, 1.3e-6, -1.6e-6) == pytest.approx(1200)
+
+
+def test_range_negative_for_wrong_direction():
+    assert trim.range_na(0.0, -1.7e-6, 1.7e-6) == pytest.approx(-1700)
+
+
+def test_drift_takes_larger_change():
+    assert trim.drift_na(10e-9, 40e-9, -5e-9) == pytest.approx(30)
+    assert trim.drift_na(10e-9, 0.0, -25e-9) == pytest.approx(35)
+
+
+# search
+
+@pytest.mark.parametrize("offset, code", [(400e-9, -7), (-700e-9, 13), (0.0, 0), (27e-9, 0), (28e-9, -1)])
+def test_choose_code(offset, code):
+    assert trim.choose_code(linear(offset)) == code
+
+
+def test_choose_code_at_end_of_range():
+    assert trim.choose_code(linear(3e-6)) == -31
+    assert trim.choose_code(linear(-3e-6)) == 31
+
+
+def test_choose_code_refuses_falling_dac():
+    with pytest.raises(trim.TrimError):
+        trim.choose_code(linear(100e-9, lsb=-55e-9))
+
+
+# script on the stand-in
+
+@pytest.mark.parametrize("offset, code, raw", [("400n", -7, 400), ("-700n", 13, -700)])
+def test_known_offset(tmp_path, offset, code, raw):
+    result = figures(run_standin(tmp_path, offset=offset))
+    assert result["code"] == code
+    assert result["offset_raw_na"] == pytest.approx(raw)
+    assert result["offset_na"] == pytest.approx(15, abs=0.01)
+    assert result["offset_na"] < 28
+
+
+@pytest.mark.parametrize(
+    "lsb_up, lsb_down, expected",
+    [("50n", "58n", 31 * 50), ("58n", "45n", 31 * 45)],
+    ids=["up_smaller", "down_smaller"],
+)
+def test_range(tmp_path, lsb_up, lsb_down, expected):
+    result = figures(run_standin(tmp_path, lsb_up=lsb_up, lsb_down=lsb_down))
+    assert result["range_na"] == pytest.approx(expected, abs=0.01)
+
+
+def test_wrong_direction_fails(tmp_path):
+    result = run_standin(tmp_path, lsb_up="-55n", lsb_down="-55n")
+    assert result.returncode != 0
+    assert "range_na = -1705.000" in result.stdout.splitlines()
+    assert "offset_na" not in result.stdout
+
+
+@pytest.mark.parametrize(
+    "linear_part, square_part, expected",
+    [("0.1n", "0", 67 * 0.1), ("0.5n", "0.01n", 58 * 0.5 + 58**2 * 0.01)],
+    ids=["cold_larger", "hot_larger"],
+)
+def test_drift(tmp_path, linear_part, square_part, expected):
+    result = figures(run_standin(tmp_path, drift_linear=linear_part, drift_square=square_part))
+    assert result["drift_na"] == pytest.approx(expected, abs=0.01)
+
+
+def test_files_stay_in_run_folder(tmp_path):
+    figures(run_standin(tmp_path, offset="400n"))
+    deck = (tmp_path / "run" / "trim.sp").read_text()
+    includes = [line.split()[1] for line in deck.splitlines() if line.startswith(".include")]
+    assert includes == [str(tmp_path / name) for name in ("header.spice", "empty.spice", "empty.spice", "top.spice")]
+    assert list((tmp_path / "home").iterdir()) == []
+
+
+def test_failing_simulation(tmp_path):
+    broken = """\
+.subckt eucaph iin iout ibias trim5 trim4 trim3 trim2 trim1 trim0 vdd vss
+rin iin vss 50k
+rbias ibias vss 100k
+bout vss iout i=sqrt(v(iout,vss)-5)
+.ends
+"""
+    result = run_script(tmp_path, broken)
+    assert result.returncode != 0
+    assert "simulation failed" in result.stderr
+    assert result.stdout == ""
+
+
+def test_missing_macro(tmp_path):
+    result = run_script(tmp_path, "* no eucaph here\n")
+    assert result.returncode != 0
+    assert result.stdout == ""

@@ -36,17 +36,20 @@ vck ck 0 dc 0 ac 1
 .control
 set num_threads=1
 op
-let rval = -1/i(vrk)
+let rkit = -1/i(vrk)
+set rtext = "$&rkit"
 ac dec 200 100 100meg
+let rval = $rtext
 let cval = -imag(i(vck))/(2*pi*frequency)
-let f0 = 1/(2*pi*rval[0]*cval[0])
+let f0 = 1/(2*pi*rval*cval[0])
 let phase = 180/pi*cph(i(vprobe))
 let magdb = db(i(vprobe))
 meas ac f90 when phase=-90
 meas ac magmax max magdb from=1k to=1meg
 meas ac magmin min magdb from=1k to=1meg
-let f90_err_pct = 100*(f90/f0[0] - 1)
+let f90_err_pct = 100*(f90/f0 - 1)
 let mag_dev_db = max(abs(magmax), abs(magmin))
-print f0[0] f90_err_pct mag_dev_db
+let f0_khz = f0/1e3
+print f0_khz f90_err_pct mag_dev_db
 .endc
 .end

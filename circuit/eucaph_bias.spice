@@ -14,7 +14,7 @@ xmp1 vcn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=
 xmn2 vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=1 l=7 ad=0.29 as=0.29 pd=2.6 ps=2.6
 * weak diode puts vcn one overdrive above a cascode gate
 xmn3 vcp vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.6 ps=10.6
-xmp2 vcp vcp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmp2 vcp vcp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 * one pfet_01v8 drop below vdd leaves about 0.35 V under an lvt cascode
 
 * dac reference, 32 lsb

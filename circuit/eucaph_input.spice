@@ -13,26 +13,30 @@ xmdp d1p d1p vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.6 ps=8
 * signal diode, 20 uA, short for a fast gate line
 xmfp g3p d1p vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.6 ps=2.6
 * feedback copy, a = 1/4 of the diode
-xmbp g3p vbn vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=4 ad=2.18 as=2.18 pd=15.6 ps=15.6
-* a times the static sink, so m3 sees a copy of all of m1
+xmbp g3p vbn vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=4 ad=0.7 as=0.7 pd=5.4 ps=5.4
+* static share of m3, sets k; its width is tuned so that k exceeds one by the
+* drain conductance term of m1 (gds1 / gm of the diode)
 xm3p g3p g3p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.6 ps=32.6
 * 13.2 uA at the density of m1, so k = a i0 / i(m3)
-xmlp g3p g3p g1p vss sky130_fd_pr__nfet_01v8 w=0.7 l=2 ad=0.2 as=0.2 pd=1.98 ps=1.98
-* level shift, sets vdd - v(inp)
+xmlp g3p g3p g1p g1p sky130_fd_pr__nfet_01v8 w=0.7 l=2 ad=0.2 as=0.2 pd=1.98 ps=1.98
+* level shift, sets vdd - v(inp); own p-well in deep n-well, body on source,
+* because body effect would take 15 % off k
 xmcp g1p vbn vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=4 ad=0.2 as=0.2 pd=1.98 ps=1.98
 * 0.7 uA through the shift is the whole of 1 - k
 xmc1p c1p d1p vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.6 ps=8.6
-xmk1p gp vcn c1p vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.6 ps=8.6
+xmk1p gp vcn c1p vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * sinks i(p) from gp, cascoded for the gain node resistance
 xmc2p c2p d1p vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.6 ps=8.6
-xmk2p e2p vcn c2p vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.6 ps=8.6
+xmk2p e2p vcn c2p vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmedp u2p e2p vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmhdp e2p vcp u2p vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xmhdp e2p vcp u2p vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
 xmpcp f2p e2p vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmkcp gn vcp f2p vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xmkcp gn vcp f2p vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
 * low-voltage cascodes on both sides put every copy at the same drain voltage;
 * the pfet_01v8 pair is wide so e2 leaves room for the nfet cascode at ss -40 C,
-* and the lvt cascodes only carry the current
+* and the lvt cascodes only carry the current; the cascodes are long, because
+* at l = 0.5 the pfet side alone held each gain node near 4 Mohm, while the
+* mirror stays short for its pole
 
 * n cell
 xmsn inn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=4 ad=29 as=29 pd=200.6 ps=200.6
@@ -40,18 +44,18 @@ xm1n d1n g1n inn inn sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 ad=17.4 as=17.4 pd=
 xmzn d1n vbn vss vss sky130_fd_pr__nfet_01v8 w=30 l=4 ad=8.7 as=8.7 pd=60.6 ps=60.6
 xmdn d1n d1n vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.6 ps=8.6
 xmfn g3n d1n vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.6 ps=2.6
-xmbn g3n vbn vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=4 ad=2.18 as=2.18 pd=15.6 ps=15.6
+xmbn g3n vbn vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=4 ad=0.7 as=0.7 pd=5.4 ps=5.4
 xm3n g3n g3n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.6 ps=32.6
-xmln g3n g3n g1n vss sky130_fd_pr__nfet_01v8 w=0.7 l=2 ad=0.2 as=0.2 pd=1.98 ps=1.98
+xmln g3n g3n g1n g1n sky130_fd_pr__nfet_01v8 w=0.7 l=2 ad=0.2 as=0.2 pd=1.98 ps=1.98
 xmcn g1n vbn vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=4 ad=0.2 as=0.2 pd=1.98 ps=1.98
 xmc1n c1n d1n vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.6 ps=8.6
-xmk1n gn vcn c1n vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.6 ps=8.6
+xmk1n gn vcn c1n vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmc2n c2n d1n vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.6 ps=8.6
-xmk2n e2n vcn c2n vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.6 ps=8.6
+xmk2n e2n vcn c2n vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmedn u2n e2n vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmhdn e2n vcp u2n vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xmhdn e2n vcp u2n vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
 xmpcn f2n e2n vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmkcn gp vcp f2n vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xmkcn gp vcp f2n vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
 * compensation
 xrcp gp gp_rc vss sky130_fd_pr__res_high_po w=2 l=2.4

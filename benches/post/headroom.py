@@ -1,4 +1,5 @@
 import argparse
+import fnmatch
 import math
 import re
 
@@ -6,6 +7,7 @@ import waves
 
 CURRENT_FLOOR = 10e-9
 WANTED = ("vds", "vdsat", "id")
+NAME_CUT = 21
 
 TYPE_LINE = re.compile(r" (\w+): (.+)")
 NAME_LINE = re.compile(r"(\S+):")
@@ -28,7 +30,7 @@ def columns(lines, index, devices, where):
     rows = [lines[index + step].split() if index + step < len(lines) else [] for step in (0, 1)]
     if [row[:1] for row in rows] != [["device"], ["model"]] or len(rows[0]) != len(rows[1]):
         raise waves.BadData(f"{where(index)}: a show table must start with its device and model lines")
-    table = [{"name": name} for name in rows[0][1:]]
+    table = [{"name": name, "cut": len(name) >= NAME_CUT} for name in rows[0][1:]]
 
     index += 2
     while index < len(lines) and lines[index].strip():
@@ -44,7 +46,7 @@ def columns(lines, index, devices, where):
 
 # altshow layout, one device a block under its full name
 def single(lines, index, devices, where):
-    device = {"name": NAME_LINE.fullmatch(lines[index - 1])[1]}
+    device = {"name": NAME_LINE.fullmatch(lines[index - 1])[1], "cut": False}
     if index >= len(lines) or not MODEL_LINE.fullmatch(lines[index]):
         raise waves.BadData(f"{where(index)}: the model line of {device['name']} is missing")
 
@@ -88,29 +90,53 @@ def parse(path):
     return devices
 
 
+def select(devices, prefix, switches):
+    if prefix or switches:
+        cut = [device["name"] for device in devices if device["cut"]]
+        if cut:
+            raise waves.BadData(f"device names are cut to {NAME_CUT} characters ({cut[0]}), "
+                                "so --prefix and --switch need the altshow layout")
+    chosen = [device for device in devices if device["name"].startswith(prefix)]
+    if not chosen:
+        raise waves.BadData(f"no device name starts with {prefix}")
+    for pattern in switches:
+        if not any(fnmatch.fnmatchcase(device["name"], pattern) for device in chosen):
+            raise waves.BadData(f"no device matches the switch pattern {pattern}")
+    for device in chosen:
+        device["switch"] = any(fnmatch.fnmatchcase(device["name"], pattern) for pattern in switches)
+    return chosen
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("show", nargs="?", default="show.txt", help="show output, relative to SIGNOFF_DIR")
-    name = parser.parse_args().show
+    parser.add_argument("--prefix", default="", help="count only devices whose names start with this")
+    parser.add_argument("--switch", action="append", default=[], metavar="PATTERN",
+                        help="glob of switch devices, listed but not counted")
+    arguments = parser.parse_args()
 
     try:
         folder = waves.run_folder()
-        devices = parse(folder / name)
+        devices = select(parse(folder / arguments.show), arguments.prefix, arguments.switch)
     except waves.BadData as error:
         waves.fail(error)
 
     for device in devices:
         device["margin"] = abs(device["vds"]) - abs(device["vdsat"])
         device["idle"] = abs(device["id"]) <= CURRENT_FLOOR
-    devices.sort(key=lambda device: (device["idle"], device["margin"]))
+    devices.sort(key=lambda device: (device["switch"] or device["idle"], device["margin"]))
 
     lines = [f"{'margin_mv':>10} {'vds_v':>11} {'vdsat_v':>11} {'id_a':>12}  device"]
     for device in devices:
         lines.append(f"{device['margin'] * 1e3:10.2f} {device['vds']:11.6g} {device['vdsat']:11.6g} "
-                     f"{device['id']:12.5g}  {device['name']}" + " idle" * device["idle"])
+                     f"{device['id']:12.5g}  {device['name']}" + " idle" * device["idle"]
+                     + " switch" * device["switch"])
     (folder / "headroom.txt").write_text("\n".join(lines) + "\n")
 
-    active = [device for device in devices if not device["idle"]]
+    active = [device for device in devices if not device["idle"] and not device["switch"]]
+    switches = [device for device in devices if device["switch"]]
+    if switches:
+        waves.note(f"{len(switches)} switch devices left out")
     if not active:
         waves.note(f"no sat_margin_min_mv: none of {len(devices)} devices carries more than 10 nA")
         return

@@ -53,10 +53,15 @@ foreach device xmkn xmkc xmkp
   set probes = ( $probes @m.xdut.xcore.xoutput.{$device}.msky130_fd_pr__pfet_01v8_lvt[vdsat] )
 end
 
-save i(vprobe) v(ldin) v(xdut.op) $probes
-dc isrc -5u 5u 0.5u
+* sweep outward from the operating point, so both halves stay on its solution
+save i(vprobe) v(xdut.p) v(ldin) $probes
 set wr_singlescale
 set wr_vecnames
-wrdata window.dat i(vprobe) v(ldin) v(xdut.op) $probes
+op
+dc isrc 0 5u 0.5u
+wrdata window_up.dat i(vprobe) v(xdut.p) v(ldin) $probes
+op
+dc isrc 0 -5u -0.5u
+wrdata window_down.dat i(vprobe) v(xdut.p) v(ldin) $probes
 .endc
 .end

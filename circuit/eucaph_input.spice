@@ -5,24 +5,25 @@
 * p cell
 xmsp inp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=4 ad=29 as=29 pd=200.6 ps=200.6
 * 50 uA source, long for matching, its gate is a quiet line
-xm1p d1p g1p inp inp sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 ad=17.4 as=17.4 pd=120.6 ps=120.6
-* common gate, wide for gm near weak inversion, own well on its source
+xm1p d1p g1p inp inp sky130_fd_pr__pfet_01v8_lvt w=86 l=0.5 ad=24.94 as=24.94 pd=172.6 ps=172.6
+* common gate, wide for gm near weak inversion, own well on its source;
+* l = 0.5 keeps its drain conductance a small, steady part of 1 - k
 xmzp d1p vbn vss vss sky130_fd_pr__nfet_01v8 w=30 l=4 ad=8.7 as=8.7 pd=60.6 ps=60.6
 * static 30 uA of m1, long so its error stays small
 xmdp d1p d1p vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.6 ps=8.6
 * signal diode, 20 uA, short for a fast gate line
 xmfp g3p d1p vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.6 ps=2.6
 * feedback copy, a = 1/4 of the diode
-xmbp g3p vbn vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=4 ad=0.7 as=0.7 pd=5.4 ps=5.4
-* static share of m3, sets k; its width is tuned so that k exceeds one by the
-* drain conductance term of m1 (gds1 / gm of the diode)
-xm3p g3p g3p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.6 ps=32.6
-* 13.2 uA at the density of m1, so k = a i0 / i(m3)
-xmlp g3p g3p g1p g1p sky130_fd_pr__nfet_01v8 w=0.7 l=2 ad=0.2 as=0.2 pd=1.98 ps=1.98
-* level shift, sets vdd - v(inp); own p-well in deep n-well, body on source,
-* because body effect would take 15 % off k
-xmcp g1p vbn vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=4 ad=0.2 as=0.2 pd=1.98 ps=1.98
-* 0.7 uA through the shift is the whole of 1 - k
+xmbp g3p vbn vss vss sky130_fd_pr__nfet_01v8 w=1.85 l=4 ad=0.5365 as=0.5365 pd=4.28 ps=4.28
+* static share of m3, sets k; tuned so that k exceeds one by the drain
+* conductance term of m1 (gds1 / gm of the diode)
+xm3p g3p g3p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=23 l=0.5 ad=6.67 as=6.67 pd=46.58 ps=46.58
+* at the density of m1, so k follows a i(m1) / i(m3) over corners
+xmlp g3p g3p g1p g1p sky130_fd_pr__nfet_01v8 w=2.8 l=2 ad=0.81 as=0.81 pd=6.18 ps=6.18
+* level shift, sets vdd - v(inp); own p-well in deep n-well with the body on
+* its source, because body effect would take 15 % off k
+xmcp g1p vbn vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=4 ad=0.81 as=0.81 pd=6.18 ps=6.18
+* 2.8 uA keeps the pole at the gate of m1 clear of the square-wave edges
 xmc1p c1p d1p vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.6 ps=8.6
 xmk1p gp vcn c1p vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * sinks i(p) from gp, cascoded for the gain node resistance
@@ -40,14 +41,14 @@ xmkcp gn vcp f2p vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1.5 ad=9.28 as=9.28 pd=6
 
 * n cell
 xmsn inn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=4 ad=29 as=29 pd=200.6 ps=200.6
-xm1n d1n g1n inn inn sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 ad=17.4 as=17.4 pd=120.6 ps=120.6
+xm1n d1n g1n inn inn sky130_fd_pr__pfet_01v8_lvt w=86 l=0.5 ad=24.94 as=24.94 pd=172.6 ps=172.6
 xmzn d1n vbn vss vss sky130_fd_pr__nfet_01v8 w=30 l=4 ad=8.7 as=8.7 pd=60.6 ps=60.6
 xmdn d1n d1n vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.6 ps=8.6
 xmfn g3n d1n vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.6 ps=2.6
-xmbn g3n vbn vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=4 ad=0.7 as=0.7 pd=5.4 ps=5.4
-xm3n g3n g3n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.6 ps=32.6
-xmln g3n g3n g1n g1n sky130_fd_pr__nfet_01v8 w=0.7 l=2 ad=0.2 as=0.2 pd=1.98 ps=1.98
-xmcn g1n vbn vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=4 ad=0.2 as=0.2 pd=1.98 ps=1.98
+xmbn g3n vbn vss vss sky130_fd_pr__nfet_01v8 w=1.85 l=4 ad=0.5365 as=0.5365 pd=4.28 ps=4.28
+xm3n g3n g3n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=23 l=0.5 ad=6.67 as=6.67 pd=46.58 ps=46.58
+xmln g3n g3n g1n g1n sky130_fd_pr__nfet_01v8 w=2.8 l=2 ad=0.81 as=0.81 pd=6.18 ps=6.18
+xmcn g1n vbn vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=4 ad=0.81 as=0.81 pd=6.18 ps=6.18
 xmc1n c1n d1n vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.6 ps=8.6
 xmk1n gn vcn c1n vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmc2n c2n d1n vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.6 ps=8.6

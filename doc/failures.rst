@@ -88,3 +88,14 @@ carries half of the output current, and 12 degrees in the input stage
 mirrors. Cc is back at 2.45 pF. Reaching 30 MHz needs the output pfet mirror
 and the conveying mirrors made faster at the same offset, which is the trade
 the plan's input and output budgets did not close.
+
+Function at ff 85 C
+-------------------
+
+The tran bench at ff_1v89_85C gave 5.8 % against 3 %, with the square-wave
+part the worst. With the positive-feedback ratio of the first cut (xmb w = 7.5,
+input resistance near 830 Ohm) the same run gave 3.2 %, and with w = 4 it gave
+4.1 %, so the error grows as k nears one. Attempt 1 made the level shift four
+times stronger (2.8/2 on 2 uA) to move the pole at the gate of m1 out; that
+also lowered k, and even with xmb cut to w = 1 the input read 320 Ohm at ff,
+so it was not kept. The row stays open with the input-stage rework above.

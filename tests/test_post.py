@@ -236,7 +236,7 @@ def headroom(folder, text, *arguments):
 @pytest.mark.parametrize("order", [1, -1])
 def test_headroom_smallest_margin(tmp_path, layout, order):
     values, notes = figures(headroom(tmp_path, LAYOUTS[layout](UNEQUAL[::order])))
-    assert values == {"sat_margin_min_mv": pytest.approx(80)}
+    assert values == {"margin_mv": pytest.approx(80)}
     assert any(line.startswith("note: worst device m.xb margin 80.0 mV") for line in notes)
     margins = [float(line.split()[0]) for line in (tmp_path / "headroom.txt").read_text().splitlines()[1:]]
     assert margins == sorted(margins) == [80, 120, 200, 800]
@@ -246,14 +246,14 @@ def test_headroom_smallest_margin(tmp_path, layout, order):
 def test_headroom_pfet_magnitudes(tmp_path, layout):
     devices = [("m.xn", 0.25, 0.2, 2e-5), ("m.xp", -0.25, -0.4, -2e-5), ("m.xq", -0.9, -0.2, -3e-5)]
     values, notes = figures(headroom(tmp_path, LAYOUTS[layout](devices)))
-    assert values == {"sat_margin_min_mv": pytest.approx(-150)}
+    assert values == {"margin_mv": pytest.approx(-150)}
     assert any(line.startswith("note: worst device m.xp ") for line in notes)
 
 
 def test_headroom_idle_devices_not_counted(tmp_path):
     devices = [("m.xa", 0.3, 0.2, 2e-5), ("m.xoff", 0.1, 0.6, 5e-9), ("m.xedge", 0.1, 0.6, -10e-9)]
     values, _ = figures(headroom(tmp_path, show_columns(devices)))
-    assert values == {"sat_margin_min_mv": pytest.approx(100)}
+    assert values == {"margin_mv": pytest.approx(100)}
 
 
 def test_headroom_all_idle_prints_no_figure(tmp_path):
@@ -265,14 +265,14 @@ def test_headroom_all_idle_prints_no_figure(tmp_path):
                                             ("show_altshow.txt", "m.xdut.x1.xm4.msky130_fd_pr__pfet_01v8_lvt")])
 def test_headroom_real_ngspice_output(tmp_path, capture, worst):
     values, notes = figures(headroom(tmp_path, (CASES / capture).read_text()))
-    assert values["sat_margin_min_mv"] == pytest.approx((0.0923556 - 1.05609) * 1e3)
+    assert values["margin_mv"] == pytest.approx((0.0923556 - 1.05609) * 1e3)
     assert any(line.startswith(f"note: worst device {worst} margin") for line in notes)
 
 
 def test_headroom_file_argument(tmp_path):
     (tmp_path / "op.txt").write_text(show_single(UNEQUAL))
     values, _ = figures(run("headroom", tmp_path, "op.txt"))
-    assert values == {"sat_margin_min_mv": pytest.approx(80)}
+    assert values == {"margin_mv": pytest.approx(80)}
 
 
 @pytest.mark.parametrize("line", ["         gm <<NAN, error = 1>>", "         gm ?????????", "just some text"])
@@ -290,6 +290,37 @@ def test_headroom_missing_parameter_fails(tmp_path, layout):
     done = headroom(tmp_path, text + "\n")
     assert done.returncode != 0 and "=" not in done.stdout
 
+
+SECTION = [("m.xdut.xa.m1", 0.32, 0.2, 2e-5), ("m.xdut.xb.m1", 0.28, 0.2, 2e-5), ("m.xload.xb.m1", 0.1, 0.2, 2e-5),
+           ("m.xdut.xdac.xms1.m1", 0.001, 0.5, 1e-6)]
+SELECT = ["--prefix", "m.xdut.", "--switch", "*.xdac.xms?.*"]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_headroom_prefix_and_switches(tmp_path, order):
+    values, notes = figures(headroom(tmp_path, show_single(SECTION[::order]), *SELECT))
+    assert values == {"margin_mv": pytest.approx(80)}
+    assert any(line.startswith("note: worst device m.xdut.xb.m1 margin 80.0 mV, 2 of 3") for line in notes)
+    assert any("1 switch devices left out" in line for line in notes)
+    listed = (tmp_path / "headroom.txt").read_text()
+    assert "m.xload" not in listed and "m.xdut.xdac.xms1.m1 switch" in listed
+
+
+def test_headroom_switch_counted_without_pattern(tmp_path):
+    values, _ = figures(headroom(tmp_path, show_single(SECTION), "--prefix", "m.xdut."))
+    assert values == {"margin_mv": pytest.approx(-499)}
+
+
+@pytest.mark.parametrize("arguments", [["--prefix", "m.xnone."], [*SELECT, "--switch", "*.xdac.xmq?.*"]])
+def test_headroom_selection_that_matches_nothing_fails(tmp_path, arguments):
+    done = headroom(tmp_path, show_single(SECTION), *arguments)
+    assert done.returncode != 0 and "=" not in done.stdout
+
+
+def test_headroom_selection_on_cut_names_fails(tmp_path):
+    devices = [(name + ".msky130_fd_pr__nfet_01v8", *numbers) for name, *numbers in SECTION]
+    done = headroom(tmp_path, show_columns(devices), *SELECT)
+    assert done.returncode != 0 and "altshow" in done.stderr
 
 # unreadable inputs
 

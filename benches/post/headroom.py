@@ -138,10 +138,10 @@ def main():
     if switches:
         waves.note(f"{len(switches)} switch devices left out")
     if not active:
-        waves.note(f"no sat_margin_min_mv: none of {len(devices)} devices carries more than 10 nA")
+        waves.note(f"no margin_mv: none of {len(devices)} devices carries more than 10 nA")
         return
     worst = active[0]
-    waves.figure("sat_margin_min_mv", worst["margin"] * 1e3)
+    waves.figure("margin_mv", worst["margin"] * 1e3)
     waves.note(f"worst device {worst['name']} margin {worst['margin'] * 1e3:.1f} mV, "
                f"{len(active)} of {len(devices)} devices counted")
 

@@ -9,13 +9,16 @@ from headroom import CURRENT_FLOOR
 
 FULL_SCALE = 10e-6
 SCALE = "i-sweep"
+OUTPUT = "i(vprobe)"
 PROBE = re.compile(r"@m\.(.+)\[(id|vds|vdsat)\]")
+SAME_POINT = 1e-9
+LEVELS = {"v(xdut.p)": "input level", "v(ldin)": "next section's input"}
 
 # the capacitor carries no dc, so the whole input reaches iout with its own sign
 GAIN_AT_DC = 1.0
 
 
-def number_rows(path):
+def table(path):
     if not path.is_file():
         raise waves.BadData(f"{path} is missing")
     lines = [(number, line.split()) for number, line in enumerate(path.read_text().splitlines(), 1) if line.strip()]
@@ -25,6 +28,8 @@ def number_rows(path):
     header = [name.lower() for name in lines[0][1]]
     if header[0] != SCALE or len(set(header)) != len(header):
         raise waves.BadData(f"{path}: the header does not start with {SCALE} or repeats a name")
+    if OUTPUT not in header:
+        raise waves.BadData(f"{path} has no column {OUTPUT}")
     rows = []
     for number, words in lines[1:]:
         if len(words) != len(header):
@@ -36,47 +41,65 @@ def number_rows(path):
         if not all(math.isfinite(value) for value in values):
             raise waves.BadData(f"{path} line {number}: a value is not finite")
         rows.append(values)
-    if len(rows) < 3:
-        raise waves.BadData(f"{path} holds fewer than three points")
-    return header, np.array(rows)
+    if len(rows) < 2:
+        raise waves.BadData(f"{path} holds fewer than two points")
+
+    values = np.array(rows)
+    steps = np.diff(values[:, 0])
+    if not ((steps > 0).all() or (steps < 0).all()):
+        raise waves.BadData(f"{path}: {SCALE} does not move one way on every row")
+    return header, values
 
 
-def parse(path):
-    header, table = number_rows(path)
-    if "i(vprobe)" not in header:
-        raise waves.BadData(f"{path} has no column i(vprobe)")
-    iin, iout = table[:, 0], table[:, header.index("i(vprobe)")]
-    if not (np.diff(iin) > 0).all():
-        raise waves.BadData(f"{path}: {SCALE} does not rise on every row")
-    if not iin[0] < 0 < iin[-1]:
-        raise waves.BadData(f"{path}: the sweep does not cross zero")
+# sweeps out of the operating point, each starting at iin = 0
+def parse(paths):
+    tables = [table(path) for path in paths]
+    header = tables[0][0]
+    for path, (other, _) in zip(paths[1:], tables[1:]):
+        if other != header:
+            raise waves.BadData(f"{path} has other columns than {paths[0]}")
+    starts = [values[0] for _, values in tables]
+    if any(start[0] != 0 for start in starts):
+        raise waves.BadData("a sweep does not start at iin = 0")
+    output = header.index(OUTPUT)
+    if np.ptp([start[output] for start in starts]) > SAME_POINT:
+        raise waves.BadData("the sweeps start from different operating points")
+
+    values = np.concatenate([tables[0][1]] + [values[1:] for _, values in tables[1:]])
+    values = values[np.argsort(values[:, 0])]
+    if np.any(np.diff(values[:, 0]) == 0):
+        raise waves.BadData("the sweeps overlap")
+    if not values[0, 0] < 0 < values[-1, 0]:
+        raise waves.BadData("the sweeps do not reach both signs of iin")
 
     devices = {}
     for column, name in enumerate(header):
         probe = PROBE.fullmatch(name)
         if probe:
-            devices.setdefault(probe[1], {})[probe[2]] = table[:, column]
+            devices.setdefault(probe[1], {})[probe[2]] = values[:, column]
     if not devices:
-        raise waves.BadData(f"{path} has no device columns")
-    for name, values in devices.items():
-        lacking = [key for key in ("id", "vds", "vdsat") if key not in values]
+        raise waves.BadData(f"{paths[0]} has no device columns")
+    for name, columns in devices.items():
+        lacking = [key for key in ("id", "vds", "vdsat") if key not in columns]
         if lacking:
-            raise waves.BadData(f"{path}: m.{name} has no {', '.join(lacking)}")
-    return iin, iout, devices
+            raise waves.BadData(f"m.{name} has no {', '.join(lacking)}")
+    levels = {name: values[:, header.index(name)] for name in LEVELS if name in header}
+    return values[:, 0], values[:, output], devices, levels
 
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("sweep", nargs="?", default="window.dat", help="wrdata output, relative to SIGNOFF_DIR")
-    name = parser.parse_args().sweep
+    parser.add_argument("sweeps", nargs="*", default=["window_up.dat", "window_down.dat"],
+                        help="wrdata outputs, relative to SIGNOFF_DIR")
+    sweeps = parser.parse_args().sweeps
 
     try:
         folder = waves.run_folder()
-        iin, iout, devices = parse(folder / name)
+        iin, iout, devices, levels = parse([folder / sweep for sweep in sweeps])
     except waves.BadData as error:
         waves.fail(error)
 
-    error = (iout - np.interp(0.0, iin, iout)) - GAIN_AT_DC * iin
+    error = (iout - iout[iin == 0][0]) - GAIN_AT_DC * iin
     worst_error = int(np.argmax(np.abs(error)))
 
     names = sorted(devices)
@@ -93,6 +116,8 @@ def main():
 
     waves.figure("err_pct", abs(error[worst_error]) / FULL_SCALE * 100)
     waves.note(f"largest error at iin = {iin[worst_error] * 1e6:.3g} uA")
+    for name, level in levels.items():
+        waves.note(f"{LEVELS[name]} {name} from {level.min():.3f} to {level.max():.3f} V")
     if not active.any():
         waves.note(f"no margin_mv: none of {len(names)} devices carries more than 10 nA")
         return

@@ -4,10 +4,10 @@ eucaph section transient: 159.15 kHz sine, then 1 MHz square wave, into a second
 .include circuit/eucaph.spice
 
 * supplies ramp in 10 us; the load section has its own supply and bias
-vdd vdd 0 pwl(0 0 10u {vdd})
-vddl vddl 0 pwl(0 0 10u {vdd})
-iib vdd ibias pwl(0 0 10u 10u)
-iibl vddl ibiasl pwl(0 0 10u 10u)
+vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})
+vddl vddl 0 dc {vdd} pwl(0 0 10u {vdd})
+iib vdd ibias dc 10u pwl(0 0 10u 10u)
+iibl vddl ibiasl dc 10u pwl(0 0 10u 10u)
 
 * source: ideal current with 10 MOhm and 0.2 pF that draws no dc current
 isin 0 iin pwl(0 0 1 0)
@@ -49,10 +49,14 @@ vck ck 0 dc 0 ac 1
 
 .control
 set num_threads=1
+* under uic the 1 F node of the source would start at 0 V and draw about 0.1 uA
+* from iin for the whole run, so it starts from this op, which alone uses the dc
+* values of the ramped sources
 op
 let rval = -1/i(vrk)
 print rval
 alter rref = $&rval
+alter csrcb ic = v(iin)
 ac lin 1 159.15k 159.15k
 let cval = -imag(i(vck))/(2*pi*159.15e3)
 print cval

@@ -15,7 +15,8 @@ REPLY_SECONDS = 300
 
 VALUE_LINE = re.compile(r"^i\(vprobe\) = (\S+)$")
 TEMPERATURE_LINE = re.compile(r"^Doing analysis at TEMP = (\S+)")
-FAILURE_LINE = re.compile(r"error|aborted|singular matrix|timestep too small", re.IGNORECASE)
+# a transient op is ngspice's fallback when the dc solution fails, so it is refused too
+FAILURE_LINE = re.compile(r"error|aborted|singular matrix|timestep too small|transient op", re.IGNORECASE)
 
 DECK = """\
 eucaph trim search

@@ -135,8 +135,11 @@ def test_operating_point_read():
         ["Doing analysis at TEMP = 27.000000 and TNOM = 27.000000",
          "i(vprobe) = 1e-07", "i(vprobe) = 2e-07"],
         ["Doing analysis at TEMP = 27.000000 and TNOM = 27.000000", "i(vprobe) = nan"],
+        ["Doing analysis at TEMP = 27.000000 and TNOM = 27.000000",
+         "Transient op finished successfully",
+         "i(vprobe) = 1e-07"],
     ],
-    ids=["missing", "no_analysis", "failed", "twice", "nan"],
+    ids=["missing", "no_analysis", "failed", "twice", "nan", "fallback"],
 )
 def test_operating_point_refused(reply):
     with pytest.raises(trim.TrimError):

@@ -29,15 +29,15 @@ xmk1p gp vcn c1p vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps
 * sinks i(p) from gp, cascoded for the gain node resistance
 xmc2p c2p d1p vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.6 ps=8.6
 xmk2p e2p vcn c2p vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmedp u2p e2p vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmhdp e2p vcp u2p vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xmpcp f2p e2p vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmkcp gn vcp f2p vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xmedp u2p e2p vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xmhdp e2p vcp u2p vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=1.5 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xmpcp f2p e2p vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xmkcp gn vcp f2p vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=1.5 ad=13.92 as=13.92 pd=96.58 ps=96.58
 * low-voltage cascodes on both sides put every copy at the same drain voltage;
 * the pfet_01v8 pair is wide so e2 leaves room for the nfet cascode at ss -40 C,
-* and the lvt cascodes only carry the current; the cascodes are long, because
-* at l = 0.5 the pfet side alone held each gain node near 4 Mohm, while the
-* mirror stays short for its pole
+* and the lvt cascodes only carry the current; l = 1 and longer, because at
+* l = 0.5 the pfet side alone held each gain node near 4 Mohm; the mirror gate
+* line is kept under 50 um2 for its pole
 
 * n cell
 xmsn inn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=4 ad=29 as=29 pd=200.6 ps=200.6
@@ -53,10 +53,10 @@ xmc1n c1n d1n vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.6 ps=
 xmk1n gn vcn c1n vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmc2n c2n d1n vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.6 ps=8.6
 xmk2n e2n vcn c2n vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmedn u2n e2n vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmhdn e2n vcp u2n vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xmpcn f2n e2n vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmkcn gp vcp f2n vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xmedn u2n e2n vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xmhdn e2n vcp u2n vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=1.5 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xmpcn f2n e2n vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xmkcn gp vcp f2n vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=1.5 ad=13.92 as=13.92 pd=96.58 ps=96.58
 
 * compensation
 xrcp gp gp_rc vss sky130_fd_pr__res_high_po w=2 l=2.4

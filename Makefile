@@ -1,6 +1,6 @@
 CONFIG = signoff/eucaph.toml
 
-.PHONY: tran test signoff pytest pending trimdac
+.PHONY: tran test signoff pytest pending trimdac offset-budget
 
 # the section's transient at typical, printing its figures
 tran:
@@ -21,3 +21,7 @@ pytest:
 # generated netlist of the trim dac
 trimdac:
 	python3 circuit/gen_trimdac.py
+
+# raw offset at iout, device by device, at typical
+offset-budget:
+	signoff sim $(CONFIG) offset_budget --corner tt_1v80_27C --samples 0 -j 1

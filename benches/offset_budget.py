@@ -45,7 +45,7 @@ BLOCKS = (
 )
 WHOLE_CELLS = {"eucaph_cmfb": "cmfb", "eucaph_bias": "bias", "eucaph_trimdac": "dac", "eucaph": "op termination"}
 CONVEYING = re.compile(r"^xm(c1|k1|c2|k2|ed|hd|pc|kc)[pn]$")
-OUTPUT_REFERENCE = {"xmsk", "xmb", "xma"}
+OUTPUT_REFERENCE = {"xmsk", "xmb", "xma", "xmsc", "xmrc"}
 OUTPUT_HALVES = {"n": "outn half", "c": "outc copy", "p": "outp half"}
 
 FET = re.compile(r"^sky130_fd_pr__[np]fet_")

@@ -32,7 +32,7 @@ set num_threads=1
 
 * output stage devices
 set probes = ( )
-foreach device xmtn xmcn xmcc xmtp xmcp
+foreach device xmtn xmcn xmcc xmtp xmcp xmsn xmsp xmsc
   set probes = ( $probes @m.xdut.xcore.xoutput.{$device}.msky130_fd_pr__nfet_01v8[id] )
   set probes = ( $probes @m.xdut.xcore.xoutput.{$device}.msky130_fd_pr__nfet_01v8[vds] )
   set probes = ( $probes @m.xdut.xcore.xoutput.{$device}.msky130_fd_pr__nfet_01v8[vdsat] )
@@ -42,15 +42,10 @@ foreach device xma xmb xmfn xmon xmxn xmoc xmfp xmop xmxp
   set probes = ( $probes @m.xdut.xcore.xoutput.{$device}.msky130_fd_pr__nfet_01v8_lvt[vds] )
   set probes = ( $probes @m.xdut.xcore.xoutput.{$device}.msky130_fd_pr__nfet_01v8_lvt[vdsat] )
 end
-foreach device xmsk xmdn xmpn xmpc xmdp xmpp
+foreach device xmsk xmdn xmpn xmpc xmdp xmpp xmkn xmkc xmkp xmgn xmgp xmrc
   set probes = ( $probes @m.xdut.xcore.xoutput.{$device}.msky130_fd_pr__pfet_01v8[id] )
   set probes = ( $probes @m.xdut.xcore.xoutput.{$device}.msky130_fd_pr__pfet_01v8[vds] )
   set probes = ( $probes @m.xdut.xcore.xoutput.{$device}.msky130_fd_pr__pfet_01v8[vdsat] )
-end
-foreach device xmkn xmkc xmkp
-  set probes = ( $probes @m.xdut.xcore.xoutput.{$device}.msky130_fd_pr__pfet_01v8_lvt[id] )
-  set probes = ( $probes @m.xdut.xcore.xoutput.{$device}.msky130_fd_pr__pfet_01v8_lvt[vds] )
-  set probes = ( $probes @m.xdut.xcore.xoutput.{$device}.msky130_fd_pr__pfet_01v8_lvt[vdsat] )
 end
 
 * sweep outward from the operating point, so both halves stay on its solution

@@ -89,14 +89,17 @@ pending list of the sign-off configuration.
        sensing gate line.
      - serious
      - A static nfet_01v8 sink takes 30 of M1's 50 uA, so the signal mirrors
-       carry about 18 uA and stay small (4/1). The cost shows in the offset:
-       see the offset budget in the README.
+       carry about 18 uA and stay small (4/1). The case held: these small
+       diodes and copies are the largest offset terms, and four times their
+       area would cost the poles that the gbw row needs (Design failures,
+       raw offset).
      - loop (phase_margin), trim (offset_untrimmed)
    * - S2
      - The device rules left no PMOS type for the class-AB outputs.
      - serious
-     - The output pmos mirror is pfet_01v8 (60/0.5), wide so that the
-       translinear nfet under it keeps its headroom at ss -40 C.
+     - The output pmos mirror is pfet_01v8 (copies 60/0.7). Its input is a
+       flipped voltage follower rather than a diode, so the translinear nfet
+       under it keeps about 0.9 V of drain voltage at ss -40 C and 1.71 V.
      - headroom at ss_1v71_m40C, trim (offset_untrimmed), loop
    * - S3
      - No bench exercised the output window that a chained section needs.

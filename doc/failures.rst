@@ -2,7 +2,9 @@ Design failures
 ===============
 
 Each entry gives what failed, its cause and the fix. Figures name the bench and
-corner that gave them; all are from the schematic.
+corner that gave them (``signoff sim`` of that bench, schematic, no mismatch
+unless a sample count is given). Attempts on a row that is still open are
+numbered.
 
 Bias line left undriven
 -----------------------
@@ -15,9 +17,9 @@ Pfet cascodes without headroom
 ------------------------------
 
 With pfet_01v8 cascodes on a gate one diode drop below vdd, the pfet copies
-under them left saturation at ss -40 C. The cascodes are now pfet_01v8_lvt,
-which only carry current, over wide pfet_01v8 copies, and vcp comes from its
-own pfet diode in the bias block.
+under them left saturation at ss -40 C. The input-stage cascodes are
+pfet_01v8_lvt, which only carry current, over pfet_01v8 copies, and vcp comes
+from its own pfet diode in the bias block.
 
 Narrow copies in the common-mode loop
 -------------------------------------
@@ -31,51 +33,51 @@ Unequal drain voltages in the conveying mirror
 ----------------------------------------------
 
 The pfet mirror that carries a cell's current into the opposite gain node saw
-its diode and copy at drain voltages some hundreds of millivolts apart, an
-error in the conveyed current that does not cancel between the cells. Both
+its diode and copy at drain voltages some hundreds of millivolts apart. Both
 sides are now low-voltage cascoded, so the copies sit at equal drain voltage.
 
-Input resistance far above its window
--------------------------------------
+Input resistance far from its window
+------------------------------------
 
-The rin bench gave 1138 Ohm at each input (tt_1v80_27C) against 10 to 100
-Ohm. Three causes: m1 (pfet_01v8_lvt 60/0.35 at 48 uA) runs at gm/Id of
-12, so 1/gm1 is 1.7 kOhm rather than the planned 900 Ohm; the level shift
-between m3 and the gate of m1 lost 15 % of k to body effect; and the drain
-conductance of m1 into its sensing diode adds gds1/gm_d = 0.45 to 1 - k.
+The rin bench first gave 1138 Ohm at each input (tt_1v80_27C) against 10 to
+100 Ohm. m1 (pfet_01v8_lvt 60/0.35 at 48 uA) runs at gm/Id of 12, so 1/gm1
+is 1.7 kOhm rather than the planned 900 Ohm. The level shift between m3 and
+the gate of m1 lost 15 % of k to body effect. The drain conductance of m1 into
+its sensing diode adds gds1/gm_d = 0.45 to 1 - k.
 
-Attempt 1: the level shift sits in its own p-well with the body on its source,
-and the static current into m3 (xmb, w = 7.5 to 2.4) was cut until k exceeds
-one by the drain-conductance term. At tt the inputs read 88 Ohm, at ss -40 C
-52 Ohm and at ff 85 C 205 Ohm, because the gds1 term follows the corner. Over
-30 seeds at tt the p input spreads with 20 Ohm sigma and one seed at ss nears
-zero. The window is about 6 % of 1/gm1 wide in k, so the next attempt must
-raise gm1 (more current, m1 nearer weak inversion) and take the gds1 term out
-with a cascode on m1's drain or a lower diode impedance.
+Attempt 1: the level shift sits in its own p-well with the body on its
+source, and the static current into m3 (xmb) was cut until k exceeds one by
+the drain-conductance term. The inputs read 88 Ohm at tt, 52 Ohm at ss and
+205 Ohm at ff. Three terms moved with the corner: the 1:4 ratio of the
+feedback copy (w = 1 against the diode's w = 4, at drain voltages 0.7 V apart)
+by 10 %, the drain conductance of m3, which sits at 0.18 V at ff 85 C, and the
+gds1 term.
 
-A lower input resistance costs the transient
---------------------------------------------
+Attempt 2: a cascoded sensing diode of four unit devices and a cascoded unit
+feedback copy made the ratio exact and brought ss and tt together, but the two
+extra nodes inside the positive-feedback loop made the square-wave part of the
+tran error 46 % at tt, so they were taken out again. m1 and m3 at l = 0.5
+(86 and 23 um wide, the same densities) cut the corner spread from 150 Ohm to
+about 30 Ohm. The larger gate of m1 then slowed the level-shift node, and the
+tran error reached 18 % at tt, until the level shift was made four times
+stronger (2.8/2 on 2.8 uA). With xmb at w = 1.85 the inputs read 58, 80 and
+72 Ohm at tt, ss and ff.
 
-With k near one, the tran error at tt rose from 2.1 % to 2.6 %, and to
-5.2 % once the conveying pfet mirror was lengthened (see below). The square-wave
-part carries the difference, so the positive-feedback loop inside each cell
-(its pole at the level-shift node, 0.5 uA into the gate of m1) is slow enough to
-show at the edges. It is kept in mind for the next input-stage attempt.
+Gain-node resistance
+--------------------
 
-Open-loop gain short of 75 dB
------------------------------
+openloop gave 61.7 dB at tt_1v80_27C and 52.6 dB at ss_1v71_m40C against
+75 dB. Each gain node read 4.4 Mohm. The pfet cascode of the conveying mirror
+(lvt 8/0.5, 0.1 V above its saturation voltage) held the node near 4 Mohm
+alone.
 
-openloop gave 61.7 dB at tt_1v80_27C and 52.6 dB at ss_1v71_m40C. Each gain
-node read 4.4 Mohm, and the follower into the class-AB loop passes 0.45 of the
-gain-node voltage, so the output transconductance is 0.28 mS. The pfet
-cascode of the conveying mirror (lvt 8/0.5 at 0.1 V above its saturation
-voltage) alone held the node near 4 Mohm.
-
-Attempt 1: every cascode at the gain nodes was lengthened (lvt 32/1.5, nfet
-8/1, CMFB 8/1 and 4/1) and vcp raised by a wider diode (w = 40). Lengthening the
-conveying pfet mirror as well (32/1) gave 75.9 dB at tt, but its gate pole
-raised the tran error to 5.2 %, so that mirror stays 16/0.5, and the gain
-reads 72.5 dB at tt. The figures at every corner are in the README.
+Attempt 1: every cascode at the gain nodes was lengthened (lvt 48/1.5, nfet
+8/1, CMFB 8/1 and 4/1) and vcp raised by a wider diode. The conveying pfet
+mirror at 32/1 gave 75.9 dB at tt but slowed the transient, so it is 24/1,
+which keeps its gate line under 50 um2. The output followers were widened
+(90/0.5), which puts the gain nodes 30 mV lower and gave 4.8 dB more at ss.
+The gain is now met at tt and ff and still short at ss -40 C, where the pfet
+cascodes at the gain nodes run within 60 mV of saturation.
 
 Gain-bandwidth short of 30 MHz
 ------------------------------
@@ -83,19 +85,65 @@ Gain-bandwidth short of 30 MHz
 openloop gave 16 MHz at tt with 2.45 pF of Cc. Attempt 1: Cc of 1.25 pF gave
 29.6 MHz, but the loop bench's phase margin fell to 11 degrees at tt and below
 zero at ff 85 C. The non-dominant poles cost 44 degrees at 45 MHz: 31 degrees
-in the output stage, where the pfet mirror (60/0.5) of the class-AB loop
-carries half of the output current, and 12 degrees in the input stage
-mirrors. Cc is back at 2.45 pF. Reaching 30 MHz needs the output pfet mirror
-and the conveying mirrors made faster at the same offset, which is the trade
-the plan's input and output budgets did not close.
+in the output stage, where the pfet mirror of the class-AB loop carries half
+of the output current, and 12 degrees in the input-stage mirrors. Cc is back
+at 2.45 pF. Reaching 30 MHz needs the output pfet mirror and the conveying
+mirrors made faster at the same offset, which the offset budget below forbids
+with today's structure.
 
-Function at ff 85 C
+Source model drawing current in the transient
+---------------------------------------------
+
+The tran bench ran with ``uic``, so the 1 F node behind the source's 10 MOhm
+started at 0 V and drew about 0.1 uA from iin for the whole run: 1 % of the
+input's pk-pk, counted as error. The node now starts at the voltage of an
+operating point taken first, which lowered the tran error at tt from 2.5 % to
+1.4 % and at ff from 3.7 % to 2.5 %.
+
+Output window and output resistance
+-----------------------------------
+
+The window bench showed the outc and outn pfet cascodes out of saturation as
+the next section's input rose: -134 mV at tt and -217 mV at ff. They shared vcp
+with the input stage, so their sources sat 0.44 V below vdd. The translinear
+device xmxn had 39 mV of drain voltage at ss -40 C, because the pfet_01v8
+diode of its mirror drops 1.12 V there. The output resistance was 4.9, 8.3 and
+1.9 Mohm at tt, ss and ff.
+
+Fix: the output stage makes its own cascode gate line (a vbn copy through
+42 kOhm and a diode at the cascodes' density), so every cascode source sits
+about 0.2 V below vdd; the cascodes are pfet_01v8 60/0.75; the mirror input is
+a flipped voltage follower rather than a diode, which puts xmxn's drain a
+cascode drop below vdd. The window margin is now 84, 107 and 59 mV and the
+output resistance 23, 23 and 19 Mohm.
+
+Sensing pairs of the common-mode loop at ff
+-------------------------------------------
+
+At ff 85 C the lvt pairs of the CMFB had 0.18 V across them against a
+saturation voltage of 0.19 V. Their wells now sit on vdd, so body effect raises
+the tail most where there is most room, the pairs are 24/1, and the diode
+loads are wider. Every CMFB device keeps at least 54 mV at every corner.
+
+Trim DAC step short
 -------------------
 
-The tran bench at ff_1v89_85C gave 5.8 % against 3 %, with the square-wave
-part the worst. With the positive-feedback ratio of the first cut (xmb w = 7.5,
-input resistance near 830 Ohm) the same run gave 3.2 %, and with w = 4 it gave
-4.1 %, so the error grows as k nears one. Attempt 1 made the level shift four
-times stronger (2.8/2 on 2 uA) to move the pole at the gate of m1 out; that
-also lowered k, and even with xmb cut to w = 1 the input read 320 Ohm at ff,
-so it was not kept. The row stays open with the input-stage rework above.
+The dac bench gave a 45 nA step at tt against 55 nA: the DAC reference copy
+(w = 1.76) carried 17 % less current per micron than the w = 10 diode. The
+reference is now a copy of half the width with a long channel (5/11.85), and
+the step reads 55.0 nA at tt, within 3 % at ss and ff.
+
+Raw offset twice its budget
+---------------------------
+
+The trim bench over 30 seeds gave a raw offset sigma of 988 nA at iout
+against the 0.45 uA budget, and 5 seeds could not be trimmed. The offset
+budget bench (``make offset-budget``) steps every device by its one-sigma
+threshold mismatch: the input sensing diodes (4/1) give 305 nA each, the
+outn and outc halves 380 nA each (nfet_01v8_lvt 30/1 and pfet_01v8 60/0.7 at
+14 uA in weak inversion), the conveying copies about 150 nA each. Four times
+the gate area on the diodes, copies and output mirror would give about
+0.45 uA, but would pull the mirror and output poles down to 35 to 45 MHz,
+inside the gain-bandwidth that the gbw row asks for. This is the trade that
+the plan's input and output budgets did not close, and the offset rows stay
+open with it.

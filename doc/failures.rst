@@ -79,6 +79,15 @@ which keeps its gate line under 50 um2. The output followers were widened
 The gain is now met at tt and ff and still short at ss -40 C, where the pfet
 cascodes at the gain nodes run within 60 mV of saturation.
 
+Attempt 2, for ss: the CMFB's pfet cascodes at the gain nodes went to 16/2,
+which gave 0.8 dB at ss at no cost in phase margin (73.2 dB). Conveying
+cascodes of 96/4 with a 30/1.25 mirror reached 75.3 dB at ss, but the phase
+margin fell to 55 degrees at tt, and the loop gain at ff showed a second
+crossing near 51 MHz: the cascode's gate capacitance puts a pole near 15 MHz
+in the conveying path only, so the two paths into each gain node no longer
+add in phase. Cascodes of 48/2.5 gave 73.4 dB, but the square-wave error at
+ff rose to 11 %, so they stay 48/1.5.
+
 Gain-bandwidth short of 30 MHz
 ------------------------------
 

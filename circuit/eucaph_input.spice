@@ -10,11 +10,12 @@ xm1p d1p g1p inp inp sky130_fd_pr__pfet_01v8_lvt w=86 l=0.5 ad=24.94 as=24.94 pd
 * l = 0.5 keeps its drain conductance a small, steady part of 1 - k
 xmzp d1p vbn vss vss sky130_fd_pr__nfet_01v8 w=30 l=4 ad=8.7 as=8.7 pd=60.6 ps=60.6
 * static 30 uA of m1, long so its error stays small
-xmdp d1p d1p vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.6 ps=8.6
-* signal diode, 20 uA, short for a fast gate line
-xmfp g3p d1p vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.6 ps=2.6
+xmdp d1p d1p vss vss sky130_fd_pr__nfet_01v8 w=6 l=1.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* signal diode, 18 uA; 6/1.5 is the largest gate line that the phase margin
+* allows, while k and the offset would take more area
+xmfp g3p d1p vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
 * feedback copy, a = 1/4 of the diode
-xmbp g3p vbn vss vss sky130_fd_pr__nfet_01v8 w=1.85 l=4 ad=0.5365 as=0.5365 pd=4.28 ps=4.28
+xmbp g3p vbn vss vss sky130_fd_pr__nfet_01v8 w=1.76 l=4 ad=0.5104 as=0.5104 pd=4.1 ps=4.1
 * static share of m3, sets k; tuned so that k exceeds one by the drain
 * conductance term of m1 (gds1 / gm of the diode)
 xm3p g3p g3p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=23 l=0.5 ad=6.67 as=6.67 pd=46.58 ps=46.58
@@ -24,10 +25,10 @@ xmlp g3p g3p g1p g1p sky130_fd_pr__nfet_01v8 w=2.8 l=2 ad=0.81 as=0.81 pd=6.18 p
 * its source, because body effect would take 15 % off k
 xmcp g1p vbn vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=4 ad=0.81 as=0.81 pd=6.18 ps=6.18
 * 2.8 uA keeps the pole at the gate of m1 clear of the square-wave edges
-xmc1p c1p d1p vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.6 ps=8.6
+xmc1p c1p d1p vss vss sky130_fd_pr__nfet_01v8 w=6 l=1.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xmk1p gp vcn c1p vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * sinks i(p) from gp, cascoded for the gain node resistance
-xmc2p c2p d1p vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.6 ps=8.6
+xmc2p c2p d1p vss vss sky130_fd_pr__nfet_01v8 w=6 l=1.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xmk2p e2p vcn c2p vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmedp u2p e2p vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
 xmhdp e2p vcp u2p vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=1.5 ad=13.92 as=13.92 pd=96.58 ps=96.58
@@ -43,15 +44,15 @@ xmkcp gn vcp f2p vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=1.5 ad=13.92 as=13.92 pd
 xmsn inn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=4 ad=29 as=29 pd=200.6 ps=200.6
 xm1n d1n g1n inn inn sky130_fd_pr__pfet_01v8_lvt w=86 l=0.5 ad=24.94 as=24.94 pd=172.6 ps=172.6
 xmzn d1n vbn vss vss sky130_fd_pr__nfet_01v8 w=30 l=4 ad=8.7 as=8.7 pd=60.6 ps=60.6
-xmdn d1n d1n vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.6 ps=8.6
-xmfn g3n d1n vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.6 ps=2.6
-xmbn g3n vbn vss vss sky130_fd_pr__nfet_01v8 w=1.85 l=4 ad=0.5365 as=0.5365 pd=4.28 ps=4.28
+xmdn d1n d1n vss vss sky130_fd_pr__nfet_01v8 w=6 l=1.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmfn g3n d1n vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmbn g3n vbn vss vss sky130_fd_pr__nfet_01v8 w=1.76 l=4 ad=0.5104 as=0.5104 pd=4.1 ps=4.1
 xm3n g3n g3n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=23 l=0.5 ad=6.67 as=6.67 pd=46.58 ps=46.58
 xmln g3n g3n g1n g1n sky130_fd_pr__nfet_01v8 w=2.8 l=2 ad=0.81 as=0.81 pd=6.18 ps=6.18
 xmcn g1n vbn vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=4 ad=0.81 as=0.81 pd=6.18 ps=6.18
-xmc1n c1n d1n vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.6 ps=8.6
+xmc1n c1n d1n vss vss sky130_fd_pr__nfet_01v8 w=6 l=1.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xmk1n gn vcn c1n vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmc2n c2n d1n vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.6 ps=8.6
+xmc2n c2n d1n vss vss sky130_fd_pr__nfet_01v8 w=6 l=1.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xmk2n e2n vcn c2n vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmedn u2n e2n vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
 xmhdn e2n vcp u2n vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=1.5 ad=13.92 as=13.92 pd=96.58 ps=96.58

@@ -61,7 +61,14 @@ tran error 46 % at tt, so they were taken out again. m1 and m3 at l = 0.5
 about 30 Ohm. The larger gate of m1 then slowed the level-shift node, and the
 tran error reached 18 % at tt, until the level shift was made four times
 stronger (2.8/2 on 2.8 uA). With xmb at w = 1.85 the inputs read 58, 80 and
-72 Ohm at tt, ss and ff.
+72 Ohm at tt, ss and ff, but over 30 seeds at tt one seed read 107 Ohm
+(sigma 16 Ohm).
+
+Attempt 3: the sensing diode, feedback copy and conveying copies went from
+4/1 (1/1) to 6/1.5 (1.5/1.5), which cuts the mismatch of k and of the
+conveyed current. At 8/2 the phase margin fell to 53 degrees at ff, so 6/1.5
+is the largest that keeps it (58 degrees). With xmb at w = 1.76 the inputs
+read 50, 32 and 83 Ohm at tt, ss and ff, and 17 to 74 Ohm over 30 seeds.
 
 Gain-node resistance
 --------------------

@@ -89,7 +89,8 @@ pending list of the sign-off configuration.
        sensing gate line.
      - serious
      - A static nfet_01v8 sink takes 30 of M1's 50 uA, so the signal mirrors
-       carry about 18 uA and stay small (4/1). The case held: these small
+       carry about 18 uA and stay small (6/1.5, the largest that keeps 55
+       degrees of phase margin at ff 85 C). The case held: these small
        diodes and copies are the largest offset terms, and four times their
        area would cost the poles that the gbw row needs (Design failures,
        raw offset).

@@ -1,18 +1,16 @@
 #!/usr/bin/env python3
 import math
 import os
-import queue
 import re
-import subprocess
 import sys
-import threading
 from dataclasses import dataclass, field
 from pathlib import Path
+
+import ngspice_pipe
 
 ROOT = Path(__file__).resolve().parent.parent
 TOP = "eucaph"
 SUFFIX = "_budget"
-REPLY_SECONDS = 300
 
 # sigma vth x sqrt(wl) in mV um, as budgeted
 PELGROM = {
@@ -279,69 +277,15 @@ def build_copy(cells):
 
 # ngspice session
 
-class Session:
+class Session(ngspice_pipe.Session):
     def __init__(self, deck, log):
-        self.log = log
-        self.count = 0
-        self.lines = queue.Queue()
-        # pipe mode writes its history to $HOME, so HOME is the run folder
-        self.process = subprocess.Popen(
-            ["ngspice", "-p", str(deck)],
-            cwd=deck.parent,
-            env={**os.environ, "HOME": str(deck.parent)},
-            stdin=subprocess.PIPE,
-            stdout=subprocess.PIPE,
-            stderr=subprocess.STDOUT,
-            text=True,
-        )
-        threading.Thread(target=self.read, daemon=True).start()
-        try:
-            check(self.send(["set num_threads=1"]), "deck did not load")
-        except BudgetError:
-            self.close()
-            raise
-
-    def read(self):
-        for line in self.process.stdout:
-            self.lines.put(line.rstrip("\n"))
-        self.lines.put(None)
-
-    def send(self, commands):
-        self.count += 1
-        marker = f"budget_done_{self.count}"
-        try:
-            self.process.stdin.write("\n".join([*commands, f"echo {marker}"]) + "\n")
-            self.process.stdin.flush()
-        except (BrokenPipeError, ValueError):
-            raise BudgetError("ngspice has ended") from None
-        reply = []
-        while True:
-            try:
-                line = self.lines.get(timeout=REPLY_SECONDS)
-            except queue.Empty:
-                raise BudgetError(f"no reply from ngspice in {REPLY_SECONDS} s") from None
-            if line is None:
-                raise BudgetError(f"ngspice ended with code {self.process.wait()}")
-            self.log.write(line + "\n")
-            if line == marker:
-                return reply
-            reply.append(line)
+        super().__init__(deck, log, BudgetError, "budget_done", FAILURE_LINE)
 
     def current(self, commands=()):
         return read_current(self.send([*commands, "destroy all", "op", "print i(vprobe)"]))
 
     def delvto(self, devices):
         return read_delvto(self.send([f"print @{device.transistor}[delvto]" for device in devices]), devices)
-
-    def close(self):
-        if self.process.poll() is None:
-            try:
-                self.process.stdin.write("quit\n")
-                self.process.stdin.close()
-                self.process.wait(timeout=30)
-            except (BrokenPipeError, ValueError, subprocess.TimeoutExpired):
-                self.process.kill()
-                self.process.wait()
 
 
 def check(reply, what):

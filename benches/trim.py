@@ -1,17 +1,15 @@
 #!/usr/bin/env python3
 import math
 import os
-import queue
 import re
-import subprocess
 import sys
-import threading
 from pathlib import Path
+
+import ngspice_pipe
 
 ROOT = Path(__file__).resolve().parent.parent
 CODE_LIMIT = 31
 DRIFT_TEMPERATURES = (-40, 85)
-REPLY_SECONDS = 300
 
 VALUE_LINE = re.compile(r"^i\(vprobe\) = (\S+)$")
 TEMPERATURE_LINE = re.compile(r"^Doing analysis at TEMP = (\S+)")
@@ -134,61 +132,9 @@ def choose_code(measure):
     return min((low, high), key=lambda code: abs(measure(code)))
 
 
-class Session:
+class Session(ngspice_pipe.Session):
     def __init__(self, deck, log):
-        self.log = log
-        self.count = 0
-        self.lines = queue.Queue()
-        # ngspice writes its command history to $HOME in pipe mode, so HOME is the
-        # run folder to keep every file there
-        self.process = subprocess.Popen(
-            ["ngspice", "-p", str(deck)],
-            cwd=deck.parent,
-            env={**os.environ, "HOME": str(deck.parent)},
-            stdin=subprocess.PIPE,
-            stdout=subprocess.PIPE,
-            stderr=subprocess.STDOUT,
-            text=True,
-        )
-        threading.Thread(target=self.read, daemon=True).start()
-
-        try:
-            reply = self.send(["set num_threads=1"])
-            failures = [line for line in reply if FAILURE_LINE.search(line)]
-            if failures:
-                raise TrimError(f"deck did not load: {failures[0].strip()}")
-        except TrimError:
-            self.close()
-            raise
-
-    def read(self):
-        for line in self.process.stdout:
-            self.lines.put(line.rstrip("\n"))
-        self.lines.put(None)
-
-    def send(self, commands):
-        self.count += 1
-        marker = f"trim_done_{self.count}"
-        try:
-            self.process.stdin.write("\n".join([*commands, f"echo {marker}"]) + "\n")
-            self.process.stdin.flush()
-        except (BrokenPipeError, ValueError):
-            raise TrimError("ngspice has ended") from None
-
-        reply = []
-        while True:
-            try:
-                line = self.lines.get(timeout=REPLY_SECONDS)
-            except queue.Empty:
-                raise TrimError(f"no reply from ngspice in {REPLY_SECONDS} s") from None
-            if line is None:
-                failures = [text.strip() for text in reply if FAILURE_LINE.search(text)]
-                cause = f": {failures[0]}" if failures else ""
-                raise TrimError(f"ngspice ended with code {self.process.wait()}{cause}")
-            self.log.write(line + "\n")
-            if line == marker:
-                return reply
-            reply.append(line)
+        super().__init__(deck, log, TrimError, "trim_done", FAILURE_LINE)
 
     def current(self, code):
         commands = [f"alterparam {name}={level}" for name, level in pin_levels(code).items()]
@@ -204,16 +150,6 @@ class Session:
         if seen != temperature:
             raise TrimError(f"simulated at {seen} C, not {temperature} C")
         return value
-
-    def close(self):
-        if self.process.poll() is None:
-            try:
-                self.process.stdin.write("quit\n")
-                self.process.stdin.close()
-                self.process.wait(timeout=30)
-            except (BrokenPipeError, ValueError, subprocess.TimeoutExpired):
-                self.process.kill()
-                self.process.wait()
 
 
 def report(name, value):

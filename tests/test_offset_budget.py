@@ -1,4 +1,3 @@
-import importlib.util
 import math
 import os
 import re
@@ -7,24 +6,13 @@ import sys
 from pathlib import Path
 
 import pytest
+from support import load_bench
 
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "benches" / "offset_budget.py"
 
 
-def load_script():
-    # loaded by path without a bytecode cache, because benches/ is no package
-    sys.dont_write_bytecode, saved = True, sys.dont_write_bytecode
-    try:
-        spec = importlib.util.spec_from_file_location("offset_budget", SCRIPT)
-        module = importlib.util.module_from_spec(spec)
-        spec.loader.exec_module(module)
-    finally:
-        sys.dont_write_bytecode = saved
-    return module
-
-
-budget = load_script()
+budget = load_bench("offset_budget")
 
 # bsim4 stand-ins under the kit's names, so that delvto exists as in the kit
 MODELS = """\

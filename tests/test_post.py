@@ -1,12 +1,9 @@
 import math
-import os
-import re
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
+from support import figures, run_post as run
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -28,26 +25,6 @@ def write_wave(path, columns):
     for row in zip(*columns.values()):
         lines.append("".join(f"{value: .10e} " for value in row))
     path.write_text("\n".join(lines) + "\n")
-
-
-def run(script, folder, *arguments):
-    environment = {**os.environ, "SIGNOFF_DIR": str(folder), "OPENBLAS_NUM_THREADS": "1", "OMP_NUM_THREADS": "1"}
-    return subprocess.run([sys.executable, f"benches/post/{script}.py", *arguments], cwd=ROOT, env=environment,
-                          capture_output=True, text=True, timeout=120)
-
-
-def figures(done):
-    assert done.returncode == 0, done.stderr
-    values, notes = {}, []
-    for line in done.stdout.splitlines():
-        if line.startswith("note: "):
-            notes.append(line)
-            continue
-        match = re.fullmatch(r"(\w+) = (\S+)", line)
-        assert match, f"stray output line: {line}"
-        values[match[1]] = float(match[2])
-        assert math.isfinite(values[match[1]])
-    return values, notes
 
 
 # tran

@@ -1,29 +1,17 @@
-import importlib.util
 import os
 import subprocess
 import sys
 from pathlib import Path
 
 import pytest
+from support import load_bench
 
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "benches" / "trim.py"
 STANDIN = ROOT / "tests" / "cases" / "eucaph_standin.spice"
 
 
-def load_script():
-    # loaded by path without a bytecode cache, because benches/ is no package
-    sys.dont_write_bytecode, saved = True, sys.dont_write_bytecode
-    try:
-        spec = importlib.util.spec_from_file_location("trim", SCRIPT)
-        module = importlib.util.module_from_spec(spec)
-        spec.loader.exec_module(module)
-    finally:
-        sys.dont_write_bytecode = saved
-    return module
-
-
-trim = load_script()
+trim = load_bench("trim")
 
 
 def run_script(folder, top_text):

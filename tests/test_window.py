@@ -1,12 +1,8 @@
-import math
-import os
-import re
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
+from support import figures, run_post
 
 ROOT = Path(__file__).resolve().parents[1]
 FULL_SCALE = 10e-6
@@ -47,23 +43,7 @@ def sweeps(folder, gain=1.0, bend=0.0, devices=DEVICES, offset_down=0.0):
 
 
 def run(folder, *arguments):
-    environment = {**os.environ, "SIGNOFF_DIR": str(folder), "OPENBLAS_NUM_THREADS": "1", "OMP_NUM_THREADS": "1"}
-    return subprocess.run([sys.executable, "benches/post/window.py", *arguments], cwd=ROOT, env=environment,
-                          capture_output=True, text=True, timeout=120)
-
-
-def figures(done):
-    assert done.returncode == 0, done.stderr
-    values, notes = {}, []
-    for line in done.stdout.splitlines():
-        if line.startswith("note: "):
-            notes.append(line)
-            continue
-        match = re.fullmatch(r"(\w+) = (\S+)", line)
-        assert match, f"stray output line: {line}"
-        values[match[1]] = float(match[2])
-        assert math.isfinite(values[match[1]])
-    return values, notes
+    return run_post("window", folder, *arguments)
 
 
 def failed(done):

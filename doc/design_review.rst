@@ -89,8 +89,9 @@ pending list of the sign-off configuration.
        sensing gate line.
      - serious
      - A static nfet_01v8 sink takes 30 of M1's 50 uA, so the signal mirrors
-       carry about 18 uA and stay small (6/1.5, the largest that keeps 55
-       degrees of phase margin at ff 85 C). The case held: these small
+       carry about 18 uA and stay small (6/1.5: at 8/2 the loop bench gave
+       53 degrees of phase margin at ff 85 C on the schematic, against 58 at
+       6/1.5). The case held: these small
        diodes and copies are the largest offset terms, and four times their
        area would cost the poles that the gbw row needs (Design failures,
        raw offset).
@@ -100,7 +101,9 @@ pending list of the sign-off configuration.
      - serious
      - The output pmos mirror is pfet_01v8 (copies 60/0.7). Its input is a
        flipped voltage follower rather than a diode, so the translinear nfet
-       under it keeps about 0.9 V of drain voltage at ss -40 C and 1.71 V.
+       under it keeps 0.96 V of drain voltage, 0.90 V above saturation, at
+       ss -40 C and 1.71 V (headroom bench of the sign-off run of the
+       schematic at commit 0eccb10).
      - headroom at ss_1v71_m40C, trim (offset_untrimmed), loop
    * - S3
      - No bench exercised the output window that a chained section needs.

@@ -163,3 +163,17 @@ the gate area on the diodes, copies and output mirror would give about
 inside the gain-bandwidth that the gbw row asks for. This is the trade that
 the plan's input and output budgets did not close, and the offset rows stay
 open with it.
+
+Attempt 1: the DAC step was brought from 45 to 55 nA (Trim DAC step short),
+so the trim range over 30 seeds is 1.65 to 1.77 uA rather than 1.24 to
+1.45 uA; 2 seeds instead of 5 were left untrimmable in the next sign-off run.
+
+Attempt 2: the sensing diode and its copies went to 6/1.5 (Input resistance,
+attempt 3). The sign-off run of the schematic at commit 0eccb10 gave a raw
+offset sigma of 870 nA over 30 seeds, and the offset budget bench at the same
+commit 742 nA (linear, kit mismatch). Two seeds (raw -2681 and -1770 nA)
+still lie beyond the trim range, so offset_trimmed reads 1007 nA at worst.
+
+The stretch row offset_drift follows the raw offset: 25 of 30 seeds drift by
+more than 40 nA (up to 449 nA) between 27 C and -40 C or 85 C, at the trimmed
+code. No attempt has been made on it.

@@ -39,8 +39,7 @@ All figures are from the schematic: the core is not drawn yet. They come from
 one `signoff run signoff/eucaph.toml` of the circuit at commit 0eccb10 (4 min
 21 s on 8 cores, 31 CPU minutes), at tt 1.8 V 27 C, ss 1.71 V -40 C with high R
 and C, and ff 1.89 V 85 C with low R and C. Rows with samples ran 30 fixed
-seeds at tt. The verdict of that run was SIGNOFF FAIL before the pending list
-below was written; with it, the run ends SIGNOFF OPEN.
+seeds at tt.
 
 | row | limit | tt | ss | ff | state |
 |---|---|---|---|---|---|
@@ -68,8 +67,10 @@ below was written; with it, the run ends SIGNOFF OPEN.
 | window_error (project, DC iin +-5 uA, % of 10 uA) | <= 3 | 0.15 | 0.14 | 0.18 | met |
 | window_saturation (project, output stage, mV) | >= 0 | 84.2 | 107.4 | 58.7 | met |
 
-The open-loop gain's common-mode counterpart (openloop, I(outn) for equal
-currents into both inputs) is -37.6 dB at 159 kHz and -26.5 dB at 1 MHz at tt.
+The openloop bench also prints the common-mode gain, I(outn) for equal
+currents into both inputs. In the same run (schematic) it is -37.6 dB at
+159 kHz and -26.5 dB at 1 MHz at tt, -32.8 and -26.5 dB at ss, and -39.6 and
+-26.2 dB at ff.
 
 ### Raw offset
 
@@ -93,6 +94,10 @@ The outn and outc halves copy 14 uA in weak inversion through nfet_01v8_lvt
 30/1 and pfet_01v8 60/0.7 devices, so 0.15 uA would need about twelve times
 their gate area. The gap between 742 nA and the 870 nA of the seeds is the
 particular draws and their non-linear part (Design failures, raw offset).
+
+That run's own verdict was SIGNOFF FAIL, because the pending rows were
+written after it. `.ci/run` on a fresh clone of the commit that added them,
+with an empty HOME, ended SIGNOFF OPEN and passed the pytest suite.
 
 ### Open items
 

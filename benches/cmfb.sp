@@ -27,6 +27,12 @@ vtn tn tnd 0 ac 1
 cgp tpd 0 1
 cgn tnd 0 1
 
+* the sensing pairs' gate load stays on sp and sn: a second cmfb whose outputs
+* work into nodes that follow the gain nodes
+xload gpl gnl sp sn vcmref vbp ibias vcn vcp vdd 0 eucaph_cmfb
+egpl gpl 0 gp 0 1
+egnl gnl 0 gn 0 1
+
 * source model and the next section's input
 rsrc iin nsrc 10meg
 csrcb nsrc 0 1

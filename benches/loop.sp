@@ -34,7 +34,7 @@ iinj 0 p dc 0 ac 1
 .control
 set num_threads=1
 op
-ac dec 50 1k 1g
+ac dec 50 1k 10g
 let loopgain = -i(vbreak)
 let loopdb = db(loopgain)
 let loopph = 180/pi*cph(loopgain)
@@ -45,5 +45,12 @@ meas ac phase_fc find loopph when loopdb=0 fall=1
 let fc_mhz = fc/1e6
 let pm_deg = 180 + phase_fc
 print fc_mhz pm_deg
+
+* gain margin: how far the loop gain lies below 0 dB where its phase first reaches -180
+meas ac f180 when loopph=-180 fall=1
+meas ac db180 find loopdb at=f180
+let f180_mhz = f180/1e6
+let gm_db = -db180
+print f180_mhz gm_db
 .endc
 .end

@@ -49,6 +49,10 @@ def stimulus(square=True):
     return time, iin
 
 
+def errors(values):
+    return {name: value for name, value in values.items() if name.startswith("err_")}
+
+
 def tran_case(folder, square=True, slew=False, spikes=(), gain=1.0, offsets=(0.01, 0.02)):
     time, iin = stimulus(square)
     iref = -iin
@@ -64,7 +68,7 @@ def tran_case(folder, square=True, slew=False, spikes=(), gain=1.0, offsets=(0.0
 def test_tran_known_errors(tmp_path):
     tran_case(tmp_path, slew=True)
     values, notes = figures(run("tran", tmp_path))
-    assert values == pytest.approx({"err_pct": 2, "err_sine_pct": 1, "err_square_pct": 2}, rel=1e-5)
+    assert errors(values) == pytest.approx({"err_pct": 2, "err_sine_pct": 1, "err_square_pct": 2}, rel=1e-5)
     assert not notes
 
 
@@ -76,7 +80,7 @@ def test_tran_default_start_skips_residue_and_ramp(tmp_path):
     wave[before, 2] = 3 * PKPK
     write_wave(tmp_path / "tran.dat", dict(zip(["time", "iin", "iout", "iref"], wave.T)))
     values, _ = figures(run("tran", tmp_path))
-    assert values == pytest.approx({"err_pct": 2, "err_sine_pct": 1, "err_square_pct": 2}, rel=1e-5)
+    assert errors(values) == pytest.approx({"err_pct": 2, "err_sine_pct": 1, "err_square_pct": 2}, rel=1e-5)
 
 
 def test_tran_error_soon_after_edge_is_ignored(tmp_path):
@@ -100,10 +104,36 @@ def test_tran_wrong_gain_or_sign_shows(tmp_path, gain, expected):
     assert values["err_pct"] == pytest.approx(expected, rel=1e-3)
 
 
+def jump_sign(edge):
+    time, iin = stimulus()
+    start = edge_starts()[edge]
+    before, after = np.interp([start - STEP, start + EDGE + STEP], time, -iin)
+    return np.sign(after - before)
+
+
+def test_tran_overshoot_along_the_jump(tmp_path):
+    tran_case(tmp_path, spikes=[(2, 50e-9, 0.05 * jump_sign(2))], offsets=(0, 0))
+    values, _ = figures(run("tran", tmp_path))
+    assert values["overshoot_pct"] == pytest.approx(5, rel=1e-3)
+
+
+def test_tran_undershoot_is_no_overshoot(tmp_path):
+    tran_case(tmp_path, spikes=[(2, 50e-9, -0.05 * jump_sign(2)), (3, 50e-9, 0.03 * jump_sign(3))],
+              offsets=(0, 0))
+    values, _ = figures(run("tran", tmp_path))
+    assert values["overshoot_pct"] == pytest.approx(3, rel=1e-3)
+
+
+def test_tran_overshoot_outside_settling_not_counted(tmp_path):
+    tran_case(tmp_path, spikes=[(2, 150e-9, 0.05 * jump_sign(2))], offsets=(0, 0))
+    values, _ = figures(run("tran", tmp_path))
+    assert values["overshoot_pct"] == pytest.approx(0, abs=1e-6)
+
+
 def test_tran_start_in_square_part(tmp_path):
     tran_case(tmp_path)
     values, notes = figures(run("tran", tmp_path, "--start", "22e-6"))
-    assert values == pytest.approx({"err_pct": 2, "err_square_pct": 2}, rel=1e-5)
+    assert errors(values) == pytest.approx({"err_pct": 2, "err_square_pct": 2}, rel=1e-5)
     assert any("err_sine_pct" in line for line in notes)
 
 

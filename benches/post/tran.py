@@ -20,6 +20,32 @@ def edges(time, iin, pkpk):
     return near, starts[0]
 
 
+def edge_runs(time, iin, pkpk):
+    steep = np.flatnonzero(np.abs(np.diff(iin) / np.diff(time)) > EDGE_SLOPE * pkpk)
+    if not len(steep):
+        return []
+    breaks = np.flatnonzero(np.diff(steep) > 1)
+    firsts = np.concatenate([steep[:1], steep[breaks + 1]])
+    lasts = np.concatenate([steep[breaks], steep[-1:]]) + 1
+    return list(zip(firsts, lasts))
+
+
+def overshoot(time, iin, iout, iref, pkpk):
+    """Largest excursion of iout past iref, in the direction of iref's jump, within
+    EDGE_SETTLE after each edge, in percent of that jump; None without edges."""
+    worst = None
+    for first, last in edge_runs(time, iin, pkpk):
+        jump = iref[last] - iref[first]
+        if first == 0 or jump == 0:
+            continue
+        baseline = iout[first - 1] - iref[first - 1]
+        after = (time >= time[first]) & (time <= time[last] + EDGE_SETTLE)
+        excursion = np.sign(jump) * (iout[after] - iref[after] - baseline)
+        share = 100 * excursion.max() / abs(jump)
+        worst = share if worst is None else max(worst, share)
+    return worst
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--start", type=float, help="window start in s (default: first non-zero iin)")
@@ -60,6 +86,12 @@ def main():
             waves.figure(name, error[chosen].max())
         else:
             waves.note(f"no {name}: {absent}")
+
+    peak = overshoot(time[window], iin[window], wave["iout"][window], wave["iref"][window], pkpk)
+    if peak is None:
+        waves.note("no overshoot_pct: the window holds no edge")
+    else:
+        waves.figure("overshoot_pct", peak)
 
 
 if __name__ == "__main__":

@@ -1,0 +1,54 @@
+eucaph loop path, the phase of each stage from p to outn
+
+.include circuit/eucaph_core.spice
+
+vdd vdd 0 {vdd}
+iib vdd ibias 10u
+
+* the loop bench's section, broken at outn
+xbias ibias vbp vcn vcp iref vdd 0 eucaph_bias
+xcore p n op on iout vbp ibias vcn vcp vdd 0 eucaph_core
+xdac n p iref 0 0 0 0 0 0 vdd 0 eucaph_trimdac
+xr iin n 0 sky130_fd_pr__res_high_po w=1 l=152.7
+xc iin p sky130_fd_pr__cap_mim_m3_1 w=99.85 l=99.85
+xmt op vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xmd op op 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+cwiin iin 0 50f
+cwp p 0 50f
+cwn n 0 50f
+vbreak on ox 0
+lbreak ox p 1e6
+cbreak ox 0 1
+rsrc iin nsrc 10meg
+csrcb nsrc 0 1
+csrc iin 0 0.2p
+vload iout 0 1.0
+iinj 0 p dc 0 ac 1
+
+.control
+set num_threads=1
+op
+ac dec 50 100k 10g
+
+* each stage's phase lag against its low-frequency phase, and the frequency at
+* which that lag reaches 45 degrees
+let hsense = v(xcore.xinput.d1p)
+let hconvey = v(xcore.xinput.e2p)/v(xcore.xinput.d1p)
+let hgain = v(xcore.gn)/v(xcore.xinput.e2p)
+let hfollow = v(xcore.sn)/v(xcore.gn)
+let hnout = -i(vbreak)/v(xcore.sn)
+let hpn = v(xcore.xoutput.pn)/v(xcore.sn)
+foreach stage sense convey gain follow nout pn
+  let phase = 180/pi*cph(h$stage)
+  let lag_$stage = phase[0] - phase
+end
+
+foreach stage sense convey gain follow nout pn
+  meas ac lag40_$stage find lag_$stage at=40e6
+  meas ac f45_$stage when lag_$stage=45 rise=1
+end
+
+let loop_phase = 180/pi*cph(-i(vbreak))
+meas ac loop_ph40 find loop_phase at=40e6
+.endc
+.end

@@ -47,6 +47,8 @@ foreach stage sense convey gain follow nout pn
   meas ac lag40_$stage find lag_$stage at=40e6
   meas ac f45_$stage when lag_$stage=45 rise=1
 end
+let follower_gain = mag(hfollow)
+meas ac follower_gain_100k find follower_gain at=100e3
 
 let loop_phase = 180/pi*cph(-i(vbreak))
 meas ac loop_ph40 find loop_phase at=40e6

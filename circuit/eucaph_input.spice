@@ -15,16 +15,18 @@ xmdp d1p d1p vss vss sky130_fd_pr__nfet_01v8 w=6 l=1.5 ad=1.74 as=1.74 pd=12.58 
 * allows, while k and the offset would take more area
 xmfp g3p d1p vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
 * feedback copy, a = 1/4 of the diode
-xmbp g3p vbn vss vss sky130_fd_pr__nfet_01v8 w=1.76 l=4 ad=0.5104 as=0.5104 pd=4.1 ps=4.1
+xmbp g3p vbn vss vss sky130_fd_pr__nfet_01v8 w=4.11 l=4 ad=1.1919 as=1.1919 pd=8.8 ps=8.8
 * static share of m3, sets k; tuned so that k exceeds one by the drain
 * conductance term of m1 (gds1 / gm of the diode)
 xm3p g3p g3p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=23 l=0.5 ad=6.67 as=6.67 pd=46.58 ps=46.58
 * at the density of m1, so k follows a i(m1) / i(m3) over corners
-xmlp g3p g3p g1p g1p sky130_fd_pr__nfet_01v8 w=2.8 l=2 ad=0.81 as=0.81 pd=6.18 ps=6.18
-* level shift, sets vdd - v(inp); own p-well in deep n-well with the body on
-* its source, because body effect would take 15 % off k
-xmcp g1p vbn vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=4 ad=0.81 as=0.81 pd=6.18 ps=6.18
-* 2.8 uA keeps the pole at the gate of m1 clear of the square-wave edges
+xmlp vdd g3p g1p g1p sky130_fd_pr__nfet_01v8 w=11.2 l=2 ad=3.248 as=3.248 pd=23.0 ps=23.0
+* level shift, a follower from vdd, sets vdd - v(inp); own p-well in deep n-well
+* with the body on its source, because body effect would take 15 % off k.
+* its current stays out of m3, so k and the input resistance no longer move with it
+xmcp g1p vbn vss vss sky130_fd_pr__nfet_01v8 w=11.2 l=4 ad=3.248 as=3.248 pd=23.0 ps=23.0
+* 11 uA puts the pole at the gate of m1 near 190 MHz: above it the input turns
+* inductive and rings with the capacitance at inp inside the section loop
 xmc1p c1p d1p vss vss sky130_fd_pr__nfet_01v8 w=6 l=1.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xmk1p gp vcn c1p vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * sinks i(p) from gp, cascoded for the gain node resistance
@@ -46,10 +48,10 @@ xm1n d1n g1n inn inn sky130_fd_pr__pfet_01v8_lvt w=86 l=0.5 ad=24.94 as=24.94 pd
 xmzn d1n vbn vss vss sky130_fd_pr__nfet_01v8 w=30 l=4 ad=8.7 as=8.7 pd=60.6 ps=60.6
 xmdn d1n d1n vss vss sky130_fd_pr__nfet_01v8 w=6 l=1.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xmfn g3n d1n vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmbn g3n vbn vss vss sky130_fd_pr__nfet_01v8 w=1.76 l=4 ad=0.5104 as=0.5104 pd=4.1 ps=4.1
+xmbn g3n vbn vss vss sky130_fd_pr__nfet_01v8 w=4.11 l=4 ad=1.1919 as=1.1919 pd=8.8 ps=8.8
 xm3n g3n g3n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=23 l=0.5 ad=6.67 as=6.67 pd=46.58 ps=46.58
-xmln g3n g3n g1n g1n sky130_fd_pr__nfet_01v8 w=2.8 l=2 ad=0.81 as=0.81 pd=6.18 ps=6.18
-xmcn g1n vbn vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=4 ad=0.81 as=0.81 pd=6.18 ps=6.18
+xmln vdd g3n g1n g1n sky130_fd_pr__nfet_01v8 w=11.2 l=2 ad=3.248 as=3.248 pd=23.0 ps=23.0
+xmcn g1n vbn vss vss sky130_fd_pr__nfet_01v8 w=11.2 l=4 ad=3.248 as=3.248 pd=23.0 ps=23.0
 xmc1n c1n d1n vss vss sky130_fd_pr__nfet_01v8 w=6 l=1.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xmk1n gn vcn c1n vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmc2n c2n d1n vss vss sky130_fd_pr__nfet_01v8 w=6 l=1.5 ad=1.74 as=1.74 pd=12.58 ps=12.58

@@ -2,7 +2,10 @@ Design review
 =============
 
 The plan of EUCAPH was reviewed before any circuit existed (findings R1 to R9),
-and read again later (cases S1 to S3). This table keeps each finding with the
+and read again later (cases S1 to S3). The first cut was reviewed against its
+sign-off run (C1 to C7), the plan's revision by reading (V1 to V5), and the
+loop-path note's change by a reviewer who ran its own copies of the benches
+(H1 to H5). This table keeps each finding with the
 case that failed, its severity, the fix in this design and the bench or run
 that covers it. A row that a bench covers but does not yet meet is on the
 pending list of the sign-off configuration.
@@ -112,3 +115,136 @@ pending list of the sign-off configuration.
        every corner and fails on a 3 % error or an output device out of
        saturation.
      - window (window_error, window_saturation)
+   * - C1
+     - The first cut's loop gain at ff 85 C and 1.71 V crossed 0 dB at
+       16.5 MHz with 57 degrees of margin but reached -180 degrees at 40 MHz
+       only 6 dB down; the 1 MHz square wave overshot by about 20 % and rang.
+     - serious
+     - The loop-path note sets every stage's lag at 40 MHz beside the offset
+       terms. The revision (commit 03def27) gives 8.1 to 8.7 dB of gain
+       margin and 63 to 70 degrees of phase margin; the square wave's
+       overshoot reads 7 to 26 %. The margin stays short of 10 dB, because
+       the sensing line and the conveying mirror peak near 100 MHz (Design
+       failures, gain margin).
+     - loop (phase_margin, gain_margin), tran (overshoot_pct, printed)
+   * - C2
+     - GBW 15.7 to 16.9 MHz against 30; Cc halved left 11 degrees.
+     - serious
+     - As C1; the revision reads 16.7 to 18.4 MHz at 2.45 pF. With 1.92 pF it
+       reads 20 to 22 MHz and the phase margin at ff falls to 54 degrees.
+       The row is pending after three attempts (Design failures,
+       gain-bandwidth).
+     - openloop (gbw), loop
+   * - C3
+     - Raw offset sigma 870 nA over 30 seeds, two seeds beyond the trim
+       range.
+     - serious
+     - The output copies (mon, moc, mop 60/1 beside ma 20/1) carry the signal
+       of a follower with a gain of 0.86. The trim bench over 30 seeds at
+       commit 03def27 gives a raw sigma of 693 nA and every seed trimmed to
+       26 nA or less. The 0.45 uA budget is not met; its terms are in the
+       README.
+     - trim (offset_trimmed, offset_untrimmed, trim_range), make
+       offset-budget
+   * - C4
+     - rin over 30 seeds at ss -40 C read -9.3 to 59.7 Ohm.
+     - serious
+     - The level shift is a follower from vdd, so its current stays out of m3
+       and k no longer moves with it over corners (nominal 49, 55 and
+       65 Ohm at tt, ss and ff). Over 30 seeds the worst reading is 8.3 Ohm
+       at the n input at ss, so rin_n_mismatch is pending after three
+       attempts.
+     - rin (every row, 30 seeds at every corner)
+   * - C5
+     - f-90 at -1.95 % at ff before layout.
+     - serious
+     - -1.87 % at ff on the revision, -1.46 % at tt and -1.13 % at ss. The
+       1.2 % target needs the 40 MHz crossover that C2 did not reach.
+     - ac (allpass_f90)
+   * - C6
+     - Gain 73.7 dB at ss.
+     - moderate
+     - The followers are 180/0.5 and the output reference vcmref is lower
+       (ma 20/1), so the gain nodes sit lower and their pfet cascodes keep
+       more drain voltage at ss: 79.6, 76.8 and 78.5 dB at tt, ss and ff.
+     - openloop (gain), core_gain on the drawn core
+   * - C7
+     - The cmfb break dropped the sensing pairs' gate load.
+     - minor
+     - The cmfb bench places a second CMFB whose sensing gates sit on sp and
+       sn, its outputs on nodes that follow the gain nodes.
+     - cmfb (cmfb_phase_margin)
+   * - V1
+     - Buffers cannot pay for the output copies' offset; the follower gain
+       was 0.45.
+     - serious
+     - mxn has its own follower and runs in strong inversion (4/4), so sn
+       carries only gates and its follower gain is 0.86 (poles bench). The
+       output copies were not halved in current, because the gain-bandwidth
+       needs their gm.
+     - poles (follower_gain_100k), openloop, trim
+   * - V2
+     - Small k units leave the spread of k three times over target.
+     - serious
+     - Not met. The k pair stays 6/1.5 against 1.5/1.5 on the sensing line,
+       because a larger pair there costs the phase that C1 needs; its spread
+       is what the 30 seeds of the rin rows show at each corner.
+     - rin (rin_p_mismatch, rin_n_mismatch)
+   * - V3
+     - A gain node's impedance in M1's drain would raise Rin to kilohms; the
+       first cut rests on gds1 Zd.
+     - serious
+     - M1's drain is not folded. The cascode that the plan named does not fit
+       at ss (H1), so gds1 Zd stays in Rin and is made to track the corners
+       through the level shift's change.
+     - rin at every corner
+   * - V4
+     - High overdrive does not fit the gain-node sources and the CMFB tails
+       at ss.
+     - serious
+     - High overdrive is used only in mxn and mb, which have room under vk.
+       The gain-node devices and tails are unchanged.
+     - headroom (45.6 mV at ss), window
+   * - V5
+     - The pole and f-90 budgets did not add up.
+     - moderate
+     - The loop-path note sums every stage's lag at 40 MHz from one bench.
+     - poles, loop, ac
+   * - H1
+     - Review of the loop-path note: a pfet cascode on M1's drain cannot be
+       biased at ss -40 C (p at 1.04 V, d1p at 0.79 V), and simulated with
+       its gate on vss it put M1 in triode and gave 1264 Ohm.
+     - serious
+     - Dropped. The corner spread of Rin is cured instead by the level shift's
+       change (C4).
+     - rin, headroom
+   * - H2
+     - The 0.5 % k pair and a fast sensing line cannot share one gate line;
+       today's sizes gave -0.4 to 57 Ohm over 30 seeds at ss, and the
+       feedback copy's drain sits 0.27 to 0.91 V above the diode's.
+     - serious
+     - Partly fixed: with the level shift out of m3 the nominal stays 49 to
+       65 Ohm over corners, and the worst of 30 seeds at ss is 8.3 Ohm.
+       Listed as pending with three attempts.
+     - rin (30 seeds, every corner)
+   * - H3
+     - A 10 uA sensing diode cuts off on the square wave's edges (tran error
+       2.9 % at tt, 9.0 % at ff).
+     - serious
+     - The diode keeps its 18 uA.
+     - tran (function_tt, function)
+   * - H4
+     - A separate follower for mxn alone still sees mxn's source, so its gain
+       stays 0.41 and the gain-bandwidth fell to 12 MHz.
+     - serious
+     - mxn and mb run in strong inversion (4/4 and 1.33/4), which cuts mxn's
+       gm to 83 uS against its follower's 430 uS at tt; the quiescent current
+       is 15 uA in every output device.
+     - openloop, loop, headroom
+   * - H5
+     - Halving the output copies' current takes outn and outc only to about
+       260 nA each; the total stays near 670 nA.
+     - serious
+     - Accepted: the budget is recorded term by term (README), and every seed
+       is trimmed. The 0.45 uA raw target is not met.
+     - trim, make offset-budget

@@ -95,6 +95,13 @@ in the conveying path only, so the two paths into each gain node no longer
 add in phase. Cascodes of 48/2.5 gave 73.4 dB, but the square-wave error at
 ff rose to 11 %, so they stay 48/1.5.
 
+Attempt 3, the loop-path revision (commit 03def27): the output followers
+went to 180/0.5, the output reference ma to 20/1 and the output copies to
+60/1, so vcmref and the gain nodes sit lower and the conveying cascodes keep
+more drain voltage at ss -40 C. openloop gives 79.6, 76.8 and 78.5 dB at tt,
+ss and ff, which meets the row on the schematic. The plan's 78 dB at ss is
+not reached.
+
 Gain-bandwidth short of 30 MHz
 ------------------------------
 
@@ -106,6 +113,54 @@ of the output current, and 12 degrees in the input-stage mirrors. Cc is back
 at 2.45 pF. Reaching 30 MHz needs the output pfet mirror and the conveying
 mirrors made faster at the same offset, which the offset budget below forbids
 with today's structure.
+
+Attempt 2, the loop-path revision (commit 03def27, doc/loop_path.rst): the
+level shift became a follower from vdd at 11 uA, which lifts the pole at
+m1's gate; mxn got its own follower and runs in strong inversion, so the
+output follower's gain is 0.86 and the slow pfet line carries little of the
+signal. With Cc unchanged, openloop gives 17.4, 18.4 and 16.7 MHz and the loop
+bench 66, 70 and 63 degrees of phase margin at tt, ss and ff.
+
+Attempt 3: Cc of 31 um square (1.92 pF) with those stages gave 20 to 22 MHz,
+but 54.3 degrees of phase margin and 6.4 dB of gain margin at ff, so Cc is
+back at 2.45 pF. The poles bench shows why the margins do not follow the
+stage lags alone: the sensing line's response rises 3 dB between 80 and
+100 MHz, where the input's inductive rise above the positive-feedback pole
+rings with the capacitance at inp, and the conveying mirror rises 3.5 dB at
+100 to 130 MHz through the loop that its diode closes over the lvt cascode.
+The row stays open with 16.7 MHz at ff as its best figure.
+
+Gain margin under 10 dB
+-----------------------
+
+The loop bench's gain margin (the project's own row, 10 dB) read 6.1 dB at ff
+on the first cut. Attempt 1, the revision above: 8.4, 8.7 and 8.1 dB at tt, ss
+and ff. Attempt 2: the output followers' sinks at 55 uA rather than 40 uA
+gave 0.25 dB more at ff and cost 0.9 dB of gain at ss, so they stay at
+40 uA. Attempt 3: on the revision with the earlier 90/0.5 followers, Cc of
+38 um square gave 9.6 to 10.1 dB but a crossover of only 14.6 to 15.5 MHz;
+an Rc sweep (l = 1.6 to 4.8 um) traded phase margin against gain margin
+without lifting both. The row stays open with 8.1 dB at ff; the peaking near
+100 MHz named under gain-bandwidth is its cause.
+
+Input resistance over mismatch at ss
+------------------------------------
+
+With the input-resistance mismatch rows at every corner, the first cut read
+-9.3 Ohm at ss -40 C. Attempt 1 (commit 03def27 with xmb at 4.11/4): the level
+shift became a follower from vdd, so its current no longer flows in m3 and k
+keeps its value over corners. The nominal reads 49, 55 and 65 Ohm at tt, ss and
+ff, and over 30 seeds 22 to 80, 8.3 to 87 and 31 to 97 Ohm. The 8.3 Ohm seed is
+at the n input at ss; a higher nominal would push ff past 100 Ohm.
+
+Attempt 2: xmb at four times its area (7.75/8) to cut its share of the spread
+no longer tracked the l = 4 bias diode: 116, 157 and 104 Ohm nominal.
+
+Attempt 3: m1's current doubled (source 200/4, m1 172/0.5, static sink 80/4,
+m3 46/0.5), which would halve the spread in ohms. The diode current became the
+small difference of two large static currents of opposite type and moved with
+the corner: 48, 114 and 19 Ohm nominal. Both were taken out again, and
+rin_n_mismatch stays open at 8.3 Ohm.
 
 Source model drawing current in the transient
 ---------------------------------------------
@@ -177,3 +232,12 @@ still lie beyond the trim range, so offset_trimmed reads 1007 nA at worst.
 The stretch row offset_drift follows the raw offset: 25 of 30 seeds drift by
 more than 40 nA (up to 449 nA) between 27 C and -40 C or 85 C, at the trimmed
 code. No attempt has been made on it.
+
+Attempt 3, the loop-path revision (commit 03def27): the output copies went to
+60/1 at the same current and carry the signal of a follower with a gain of
+0.86. The trim bench over 30 seeds at tt gives a raw offset sigma of 693 nA
+(-1274 to 1382 nA) and trims every seed to 26 nA or less, so offset_trimmed
+is met. The offset budget bench at the same commit gives 672 nA linear: input
+cells 267 and 268 nA, conveying mirrors 340 nA, outn 307 nA and outc 305 nA,
+CMFB 69 nA. The plan's 0.45 uA is not met. offset_drift reads up to 295 nA
+(24 of 30 seeds over 40 nA).

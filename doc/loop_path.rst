@@ -12,7 +12,7 @@ First cut
 ---------
 
 The poles bench (``benches/poles.sp``, ``signoff sim signoff/eucaph.toml
-poles``, schematic, commit 98b812d) breaks the loop at outn as the loop bench
+poles``, schematic, run on the circuits of commit 98b812d) breaks the loop at outn as the loop bench
 does and prints each stage's phase lag at 40 MHz, counted from its phase at
 100 kHz, and the frequency where that lag reaches 45 degrees. The gain node is
 an integrator from well below 100 kHz, so its entry is what gn adds beyond
@@ -118,3 +118,57 @@ Targets at the worst corner of the schematic are: loop crossover 40 MHz,
 phase margin 58 degrees, gain margin 10 dB, gain 78 dB, raw offset sigma
 0.45 uA, input resistance 15 to 90 Ohm over 30 seeds at every corner, f-90
 within 1.2 %.
+
+Outcome
+-------
+
+A review of this change, run on copies of the benches, found the cascode on
+m1's drain impossible to bias at ss -40 C, a 10 uA diode cut off on the
+square wave's edges, and a separate follower useless while mxn loads it with
+its full gm (Design review, H1 to H5). The change as built (commit 03def27)
+therefore differs from the list above:
+
+- The level shift is a follower from vdd at 11 uA. Its current stays out of
+  m3, so k no longer moves with it, and the pole at m1's gate rises. This was
+  the largest single gain on the sensing line and on the input resistance's
+  corner spread.
+- mxn has its own follower and runs in strong inversion (4/4, with mb
+  1.33/4), so its gm is a fifth of its follower's and the pfet line carries
+  little of the signal. sn's follower gain is 0.86.
+- The followers are 180/0.5 and the output copies 60/1 (ma 20/1), which
+  lowers the gain nodes and gives the ss gain its room.
+- m1 keeps its drain on the sensing diode, and the diode keeps its 18 uA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - stage
+     - lag at 40 MHz, tt / ss / ff
+     - 45 degrees at, tt / ss / ff
+   * - p and sensing line d1p
+     - 20 / 17 / 23 deg
+     - 74 / 85 / 67 MHz
+   * - conveying mirror e2p
+     - 8 / 11 / 6 deg
+     - 126 / 132 / 119 MHz
+   * - gain node gn
+     - 3 / -5 / 11 deg
+     - 212 / 276 / 160 MHz
+   * - follower sn
+     - 10 / 9 / 11 deg
+     - above 10 GHz
+   * - outn, both branches
+     - 13 / 12 / 14 deg
+     - 2.8 / 3.1 / 2.6 GHz
+   * - whole loop
+     - phase -144 / -133 / -154 deg
+     - crossover 17.9 / 18.8 / 17.2 MHz
+
+The stages now add 44 to 64 degrees at 40 MHz against the 32 that a 40 MHz
+crossover needs. The loop bench gives 66, 70 and 63 degrees of phase margin
+and 8.4, 8.7 and 8.1 dB of gain margin at tt, ss and ff, and openloop 17.4,
+18.4 and 16.7 MHz. The margins fall faster than the stage lags suggest,
+because the sensing line and the conveying mirror both peak by about 3 dB
+between 80 and 130 MHz. The offset budget bench gives 672 nA (linear), with
+the terms listed in the README. The gain-bandwidth and gain-margin rows stay
+open (Design failures).

@@ -1,6 +1,6 @@
 CONFIG = signoff/eucaph.toml
 
-.PHONY: tran test signoff pytest pending trimdac offset-budget
+.PHONY: tran test signoff pytest pending trimdac offset-budget layout layout-png crossings
 
 # the section's transient at typical, printing its figures
 tran:
@@ -25,3 +25,21 @@ trimdac:
 # raw offset at iout, device by device, at typical
 offset-budget:
 	signoff sim $(CONFIG) offset_budget --corner tt_1v80_27C --samples 0 -j 1
+
+PDK_ROOT ?= /opt/pdk
+
+# drawn core, build/layout/eucaph_core.gds
+layout:
+	mkdir -p build/layout
+	rm -f build/layout/eucaph_core.gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/eucaph_core.tcl > build/layout/magic.log 2>&1
+	test -s build/layout/eucaph_core.gds || { tail -20 build/layout/magic.log; exit 1; }
+	grep "^area" build/layout/magic.log
+
+# picture of the drawn core for the documents
+layout-png: layout
+	klayout -zz -rd gds=build/layout/eucaph_core.gds -rd png=doc/layout.png -r layout/layout_png.py
+
+# shortest benches at the crossings of the ranges, outside CI
+crossings:
+	python3 benches/crossings.py

@@ -35,7 +35,16 @@ The benches in benches/ are plain ngspice decks with their post scripts.
 
 ## Results
 
-All figures are from the schematic: the core is not drawn yet. They come from
+The table below is the first cut's. The loop-path revision (commit 03def27)
+changed the input cells' level shift and the output stage; its figures, from
+`signoff sim` runs of the schematic at the three corners, are in
+doc/loop_path.rst (stage lags and margins), doc/failures.rst (gain 76.8 to
+79.6 dB, gain-bandwidth 16.7 to 18.4 MHz, gain margin 8.1 to 8.7 dB, input
+resistance over 30 seeds at every corner, raw offset sigma 693 nA with every
+seed trimmed to 26 nA) and doc/crossings.rst (the crossings of the ranges). No
+whole sign-off run of the revision has been recorded yet.
+
+All figures below are from the schematic: the core is not drawn yet. They come from
 one `signoff run signoff/eucaph.toml` of the circuit at commit 0eccb10 (4 min
 21 s on 8 cores, 31 CPU minutes), at tt 1.8 V 27 C, ss 1.71 V -40 C with high R
 and C, and ff 1.89 V 85 C with low R and C. Rows with samples ran 30 fixed

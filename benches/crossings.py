@@ -78,7 +78,8 @@ def main():
             line = next((l for l in run.stdout.splitlines() if l.startswith(f"{bench} {corner['name']}:")), None)
             if run.returncode or line is None:
                 failed = True
-                rows.append((bench, corner["name"], "run failed: " + (run.stdout + run.stderr).strip().splitlines()[-1]))
+                said = (run.stdout + run.stderr).strip().splitlines()
+                rows.append((bench, corner["name"], "run failed: " + (said[-1] if said else f"exit {run.returncode}, no output")))
                 continue
             values = dict(re.findall(r"(\w+)=(\S+?)(?:,|$)", line.split(":", 1)[1]))
             shown = ", ".join(f"{name} {values.get(name, 'absent')}" for name in FIGURES[bench])

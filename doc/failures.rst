@@ -241,3 +241,32 @@ is met. The offset budget bench at the same commit gives 672 nA linear: input
 cells 267 and 268 nA, conveying mirrors 340 nA, outn 307 nA and outc 305 nA,
 CMFB 69 nA. The plan's 0.45 uA is not met. offset_drift reads up to 295 nA
 (24 of 30 seeds over 40 nA).
+
+Input resistance and output window at the crossings
+---------------------------------------------------
+
+``make crossings`` on the schematic of commit 9d2646f gave -12.3 Ohm at both
+inputs at ss -40 C and 1.89 V, and 112.7 Ohm at ff 85 C and 1.71 V. Cause: the
+input level p follows vdd through m3, the level shift and m1, while the
+sensing diode holds m1's drain, so m1's drain conductance term gds1 Zd moves
+with the supply. A cascode on the feedback copy took 6 of the 67 Ohm swing
+off, m1 and m3 at l = 1 made it worse, and an lvt level shift cut the swing to
+21 Ohm but left the output window 1 to 14 mV of margin. None was kept; the fix,
+a drain cascode on m1 with room made for it, is not built. The same run gave
+-18.8 mV of output window margin at ff 85 C, 1.89 V with high R and C, where
+the 42 kOhm res_high_po of the output cascode gate line sits at its high
+corner. Not mended; both are listed (Crossings).
+
+Drawn core short of gain at ss and refused by LVS
+-------------------------------------------------
+
+The first drawing of eucaph_core gave 73.4 dB of open-loop gain at ss (core
+gain bench on its extraction) against 75 dB; the schematic rewritten with the
+drawn fingers and no parasitics gave the same 73.4 dB, so the cause is the
+split of wide devices into fingers, whose current ratios against the
+undrawn bias block move in the kit's models. Wider fingers on the sources,
+sinks, pmos mirrors, followers and CMFB cascodes gave 78.6, 75.09 and 77.7 dB
+at tt, ss and ff. LVS refuses the drawing against circuit/ because the
+schematics still hold the estimated wire-load capacitors, which are ideal
+elements; it matches a copy without them. Neither the drawing nor that
+change has landed yet.

@@ -12,7 +12,9 @@ pending:
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 
-signoff:
+# the drawn core alone (drc, lvs, its gain), then the section on its extraction
+signoff: layout
+	signoff run signoff/eucaph_core.toml
 	signoff run $(CONFIG)
 
 pytest:
@@ -22,9 +24,9 @@ pytest:
 trimdac:
 	python3 circuit/gen_trimdac.py
 
-# raw offset at iout, device by device, at typical
+# raw offset at iout, device by device of the schematic, at typical
 offset-budget:
-	signoff sim $(CONFIG) offset_budget --corner tt_1v80_27C --samples 0 -j 1
+	signoff sim $(CONFIG) offset_budget --corner tt_1v80_27C --samples 0 -j 1 --schematic
 
 PDK_ROOT ?= /opt/pdk
 

@@ -1,14 +1,13 @@
-eucaph common-mode loop gain, broken at the sensing gates
+eucaph common-mode loop gain, broken in current between the sensing pairs and their diode
+
+.include circuit/eucaph_core.spice
 
 vdd vdd 0 {vdd}
 iib vdd ibias 10u
 
-* the section as in eucaph, with the core's blocks placed here so the sensing
-* gates of the common-mode loop can be fed apart from sp and sn
+* the section as in eucaph, with the core's cmd and cmg apart
 xbias ibias vbp vcn vcp iref vdd 0 eucaph_bias
-xinput p n gp gn vbp ibias vcn vcp vdd 0 eucaph_input
-xoutput gp gn sp sn op p iout vcmref vbp ibias vcn vcp vdd 0 eucaph_output
-xcmfb gp gn tp tn vcmref vbp ibias vcn vcp vdd 0 eucaph_cmfb
+xcore p n op p iout vbp ibias vcn vcp vdd 0 cmd cmg eucaph_core
 xdac n p iref 0 0 0 0 0 0 vdd 0 eucaph_trimdac
 xr iin n 0 sky130_fd_pr__res_high_po w=1 l=152.7
 xc iin p sky130_fd_pr__cap_mim_m3_1 w=99.85 l=99.85
@@ -18,20 +17,14 @@ cwiin iin 0 50f
 cwp p 0 50f
 cwn n 0 50f
 
-* break: the gates follow sp and sn through 1e6 H for the dc point, and carry
-* the same common-mode test voltage above a few mHz
-lbp sp tpd 1e6
-lbn sn tnd 1e6
-vtp tp tpd 0 ac 1
-vtn tn tnd 0 ac 1
-cgp tpd 0 1
-cgn tnd 0 1
-
-* the sensing pairs' gate load stays on sp and sn: a second cmfb whose outputs
-* work into nodes that follow the gain nodes
-xload gpl gnl sp sn vcmref vbp ibias vcn vcp vdd 0 eucaph_cmfb
-egpl gpl 0 gp 0 1
-egnl gnl 0 gn 0 1
+* break: the pairs' current reaches the diode through 1e6 H for the dc point;
+* above a few mHz it flows through vret into a copy of the diode's own voltage,
+* so the pairs' drains see the closed loop's load, and itest drives the diode
+vret cmd cmx 0
+lbreak cmx cmg 1e6
+cbreak cmx cmc 1
+ecopy cmc 0 cmg 0 1
+itest 0 cmg dc 0 ac 1
 
 * source model and the next section's input
 rsrc iin nsrc 10meg
@@ -43,7 +36,7 @@ vload iout 0 1.0
 set num_threads=1
 op
 ac dec 50 1k 1g
-let loopgain = -(v(sp) + v(sn))/2
+let loopgain = -i(vret)
 let loopdb = db(loopgain)
 let loopph = 180/pi*cph(loopgain)
 meas ac low_ph_deg find loopph at=1k

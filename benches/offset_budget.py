@@ -56,7 +56,6 @@ DECK = """\
 eucaph offset budget
 .include {header}
 .include {netlist}
-.include {core}
 .include {top}
 .include {copy}
 
@@ -102,6 +101,7 @@ class Device:
     model: str
     width: float
     length: float
+    count: int = 1
     block: str = field(init=False)
 
     def __post_init__(self):
@@ -109,11 +109,11 @@ class Device:
 
     @property
     def sigma(self):
-        return PELGROM[self.model] * 1e-3 / math.sqrt(self.width * self.length)
+        return PELGROM[self.model] * 1e-3 / math.sqrt(self.width * self.length * self.count)
 
     @property
     def kit_sigma(self):
-        sigma = KIT[self.model] * 1e-3 / math.sqrt(self.width * self.length)
+        sigma = KIT[self.model] * 1e-3 / math.sqrt(self.width * self.length * self.count)
         # the kit scales the nfet_01v8 spread up at small w and l
         if self.model == "sky130_fd_pr__nfet_01v8":
             width, length = self.width, self.length
@@ -233,9 +233,14 @@ def copy_cell(name, cell, cells):
                 if "=" in word:
                     key, value = word.split("=", 1)
                     parameters[key.lower()] = value
-            for key in ("m", "mult", "nf"):
-                if key in parameters and parameters[key] != "1":
-                    raise BudgetError(f"{instance} in {name} has {key}={parameters[key]}, which the slopes do not cover")
+            if parameters.get("nf", "1") != "1":
+                raise BudgetError(f"{instance} in {name} has nf={parameters['nf']}, which the slopes do not cover")
+
+            # m parallel fingers share one draw, which the kit scales by mult; the two must agree
+            count = parameters.get("m", "1")
+            if parameters.get("mult", "1") != count or not count.isdigit() or int(count) < 1:
+                raise BudgetError(f"{instance} in {name} has m={count} and mult={parameters.get('mult', '1')}, "
+                                  f"which the slopes do not cover")
             width, length = size(parameters, "w", line), size(parameters, "l", line)
 
             gate = f"gate_{instance}"
@@ -245,7 +250,7 @@ def copy_cell(name, cell, cells):
             body.append(f"{source} {gate} {words[positional[2]]} 0")
             words[positional[2]] = gate
             body.append(" ".join(words))
-            devices.append((instance, target, width, length))
+            devices.append((instance, target, width, length, int(count)))
         else:
             body.append(line)
 
@@ -264,8 +269,8 @@ def build_copy(cells):
         if name not in copies:
             copies[name] = copy_cell(name, cells[name], cells)
         _, cell_devices, children = copies[name]
-        for instance, model, width, length in cell_devices:
-            devices.append(Device(path + instance, name, instance, model, width, length))
+        for instance, model, width, length, count in cell_devices:
+            devices.append(Device(path + instance, name, instance, model, width, length, count))
         for instance, child in children:
             visit(child, f"{path}{instance}.", stack + [name])
 
@@ -407,9 +412,8 @@ def input_paths():
         if not os.environ.get(name):
             raise BudgetError(f"{name} is not set")
         paths[name] = Path(os.environ[name]).resolve()
-    paths["EUCAPH_CORE"] = Path(os.environ.get("EUCAPH_CORE") or ROOT / "circuit/eucaph_core.spice").resolve()
     paths["EUCAPH_TOP"] = Path(os.environ.get("EUCAPH_TOP") or ROOT / "circuit/eucaph.spice").resolve()
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "EUCAPH_CORE", "EUCAPH_TOP"):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "EUCAPH_TOP"):
         if not paths[name].is_file():
             raise BudgetError(f"{name} file {paths[name]} not found")
     if not paths["SIGNOFF_DIR"].is_dir():
@@ -420,7 +424,7 @@ def input_paths():
 def main():
     paths = input_paths()
     run = paths["SIGNOFF_DIR"]
-    cells = read_cells(paths[name].read_text() for name in ("SIGNOFF_NETLIST", "EUCAPH_CORE", "EUCAPH_TOP"))
+    cells = read_cells(paths[name].read_text() for name in ("SIGNOFF_NETLIST", "EUCAPH_TOP"))
     copy_text, devices = build_copy(cells)
     copy = run / "offset_budget_cells.spice"
     copy.write_text(copy_text)
@@ -429,7 +433,6 @@ def main():
         DECK.format(
             header=paths["SIGNOFF_HEADER"],
             netlist=paths["SIGNOFF_NETLIST"],
-            core=paths["EUCAPH_CORE"],
             top=paths["EUCAPH_TOP"],
             copy=copy,
             dut=TOP + SUFFIX,

@@ -11,7 +11,7 @@ vref iref vdd 0
 * loop sets the dc point and is open above a few mHz
 iinp 0 dp dc 0 ac 0.5
 iinn 0 dn dc 0 ac -0.5
-xdiff dp dn dop don doc vbp vbn vcn vcp vdd 0 eucaph_core
+xdiff dp dn dop don doc vbp vbn vcn vcp vdd 0 cm_diff cm_diff eucaph_core
 vdon don dox 0
 ldiff dox dp 1e6
 cdiff dox 0 1
@@ -19,7 +19,7 @@ cdiff dox 0 1
 * common-mode drive, same loading
 iicp 0 cp dc 0 ac 0.5
 iicn 0 cn dc 0 ac 0.5
-xcm cp cn cop con coc vbp vbn vcn vcp vdd 0 eucaph_core
+xcm cp cn cop con coc vbp vbn vcn vcp vdd 0 cm_c cm_c eucaph_core
 vcon con cox 0
 lcm cox cp 1e6
 ccm cox 0 1

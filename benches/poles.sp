@@ -7,7 +7,7 @@ iib vdd ibias 10u
 
 * the loop bench's section, broken at outn
 xbias ibias vbp vcn vcp iref vdd 0 eucaph_bias
-xcore p n op on iout vbp ibias vcn vcp vdd 0 eucaph_core
+xcore p n op on iout vbp ibias vcn vcp vdd 0 cm_core cm_core eucaph_core
 xdac n p iref 0 0 0 0 0 0 vdd 0 eucaph_trimdac
 xr iin n 0 sky130_fd_pr__res_high_po w=1 l=152.7
 xc iin p sky130_fd_pr__cap_mim_m3_1 w=99.85 l=99.85

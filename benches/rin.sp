@@ -10,12 +10,12 @@ vref iref vdd 0
 * the loop sets the dc point through 1e6 H and is held open above a few mHz by 1 F,
 * so each impedance is that of its input cell
 iinp 0 pp dc 0 ac 1
-xp pp pn pop pon poc vbp vbn vcn vcp vdd 0 eucaph_core
+xp pp pn pop pon poc vbp vbn vcn vcp vdd 0 cm_p cm_p eucaph_core
 lp pon pp 1e6
 cp pon 0 1
 
 iinn 0 nn dc 0 ac 1
-xn np nn nop non noc vbp vbn vcn vcp vdd 0 eucaph_core
+xn np nn nop non noc vbp vbn vcn vcp vdd 0 cm_n cm_n eucaph_core
 ln non np 1e6
 cn non 0 1
 

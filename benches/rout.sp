@@ -9,7 +9,7 @@ vref iref vdd 0
 
 * outn returns to inp through an inductor and is held by 1 F, so the loop sets the
 * dc point and is open at 10 Hz; inn stays open as in the section at code 0
-xcore inp inn outp outn outc vbp vbn vcn vcp vdd 0 eucaph_core
+xcore inp inn outp outn outc vbp vbn vcn vcp vdd 0 cm_core cm_core eucaph_core
 lloop outn inp 1e12
 * at 1e6 H the inductor's current, times the open-loop gain, read as a
 * conductance of outn and put it near 19 Mohm against 4.6 Mohm for outc

@@ -20,7 +20,6 @@ DECK = """\
 eucaph trim search
 .include {header}
 .include {netlist}
-.include {core}
 .include {top}
 
 .param c5=0 c4=0 c3=0 c2=0 c1=0 c0=0
@@ -162,9 +161,8 @@ def input_paths():
         if not os.environ.get(name):
             raise TrimError(f"{name} is not set")
         paths[name] = Path(os.environ[name]).resolve()
-    paths["EUCAPH_CORE"] = Path(os.environ.get("EUCAPH_CORE") or ROOT / "circuit/eucaph_core.spice").resolve()
     paths["EUCAPH_TOP"] = Path(os.environ.get("EUCAPH_TOP") or ROOT / "circuit/eucaph.spice").resolve()
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "EUCAPH_CORE", "EUCAPH_TOP"):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "EUCAPH_TOP"):
         if not paths[name].is_file():
             raise TrimError(f"{name} file {paths[name]} not found")
     if not paths["SIGNOFF_DIR"].is_dir():
@@ -180,7 +178,6 @@ def main():
         DECK.format(
             header=paths["SIGNOFF_HEADER"],
             netlist=paths["SIGNOFF_NETLIST"],
-            core=paths["EUCAPH_CORE"],
             top=paths["EUCAPH_TOP"],
         )
     )

@@ -30,33 +30,26 @@ vldout ldout 0 1.0
 .control
 set num_threads=1
 
-* output stage devices
-set probes = ( )
-foreach device xmtn xmcn xmcc xmtp xmcp xmsn xmsp xmsc
-  set probes = ( $probes @m.xdut.xcore.xoutput.{$device}.msky130_fd_pr__nfet_01v8[id] )
-  set probes = ( $probes @m.xdut.xcore.xoutput.{$device}.msky130_fd_pr__nfet_01v8[vds] )
-  set probes = ( $probes @m.xdut.xcore.xoutput.{$device}.msky130_fd_pr__nfet_01v8[vdsat] )
-end
-foreach device xma xmb xmfn xmon xmxn xmoc xmfp xmop xmxp
-  set probes = ( $probes @m.xdut.xcore.xoutput.{$device}.msky130_fd_pr__nfet_01v8_lvt[id] )
-  set probes = ( $probes @m.xdut.xcore.xoutput.{$device}.msky130_fd_pr__nfet_01v8_lvt[vds] )
-  set probes = ( $probes @m.xdut.xcore.xoutput.{$device}.msky130_fd_pr__nfet_01v8_lvt[vdsat] )
-end
-foreach device xmsk xmdn xmpn xmpc xmdp xmpp xmkn xmkc xmkp xmgn xmgp xmrc
-  set probes = ( $probes @m.xdut.xcore.xoutput.{$device}.msky130_fd_pr__pfet_01v8[id] )
-  set probes = ( $probes @m.xdut.xcore.xoutput.{$device}.msky130_fd_pr__pfet_01v8[vds] )
-  set probes = ( $probes @m.xdut.xcore.xoutput.{$device}.msky130_fd_pr__pfet_01v8[vdsat] )
-end
-
 * sweep outward from the operating point, so both halves stay on its solution
-save i(vprobe) v(xdut.p) v(ldin) $probes
+save i(vprobe) v(xdut.p) v(ldin)
 set wr_singlescale
 set wr_vecnames
 op
 dc isrc 0 5u 0.5u
-wrdata window_up.dat i(vprobe) v(xdut.p) v(ldin) $probes
+wrdata window_up.dat i(vprobe) v(xdut.p) v(ldin)
 op
 dc isrc 0 -5u -0.5u
-wrdata window_down.dat i(vprobe) v(xdut.p) v(ldin) $probes
+wrdata window_down.dat i(vprobe) v(xdut.p) v(ldin)
+
+* show takes no wildcards and the extraction renumbers the devices, so every sweep
+* point is solved again as an op and all devices are written out with its i(vprobe)
+set altshow
+set width=400
+foreach level 0 0.5u 1u 1.5u 2u 2.5u 3u 3.5u 4u 4.5u 5u -0.5u -1u -1.5u -2u -2.5u -3u -3.5u -4u -4.5u -5u
+  alter isrc dc = $level
+  op
+  show m : vds vdsat id > window_show_{$level}.txt
+  print @isrc[dc] i(vprobe) > window_op_{$level}.txt
+end
 .endc
 .end

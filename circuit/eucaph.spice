@@ -2,8 +2,9 @@
 
 .subckt eucaph iin iout ibias trim5 trim4 trim3 trim2 trim1 trim0 vdd vss
 xbias ibias vbp vcn vcp iref vdd vss eucaph_bias
-xcore p n op p iout vbp ibias vcn vcp vdd vss eucaph_core
+xcore p n op p iout vbp ibias vcn vcp vdd vss cm cm eucaph_core
 * outn returns to p, which is unity current feedback; outc is the section output
+* the common-mode loop is closed here, by cm
 xdac n p iref trim5 trim4 trim3 trim2 trim1 trim0 vdd vss eucaph_trimdac
 
 * all-pass network

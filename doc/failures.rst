@@ -270,3 +270,66 @@ at tt, ss and ff. LVS refuses the drawing against circuit/ because the
 schematics still hold the estimated wire-load capacitors, which are ideal
 elements; it matches a copy without them. Neither the drawing nor that
 change has landed yet.
+
+The estimated wire loads have since left the input and output schematics, and
+LVS matches the drawing. With the finger changes below the core gain bench
+read 74.87 dB at ss on the extraction; the CMFB's static cascodes at the gain
+nodes (xmhp, xmhn) went from 16/2 to 24/3, which lifts their stack's output
+resistance by about half, and the core gain reads 78.8, 75.3 and 77.6 dB at
+tt, ss and ff (``signoff sim signoff/eucaph_core.toml core_gain``, extraction
+of the commit that added this note).
+
+Input resistance on the drawn core
+----------------------------------
+
+The first sign-off run on the extraction gave 6.7, 54.9 and 4.8 Ohm at p (tt,
+ss, ff) and 14.6, 61.5 and 13.2 Ohm at n, against 52, 55 and 68 Ohm on the
+schematic, and down to -44 Ohm over 30 seeds at tt. The drawing split each
+device into fingers whose widths differ from the schematic's single devices
+(the feedback copy as two 0.75 um fingers against the diode's two of 3 um),
+and the kit's models are binned by width, so a and the static currents moved.
+Fix: the sensing diode, its copies and the feedback copy are 1.5 um units, the
+input cell's schematic gives every device as drawn (m), and xmb was tuned
+again on the drawn fingers to two of 2.43/4. The rin bench then reads 27.3,
+68.7 and 72.8 Ohm at p and 35.3, 74.9 and 82.0 Ohm at n on the extraction, and
+27.9, 69.4 and 73.5 Ohm on the schematic with the same fingers. Single
+devices gave a smaller spread between corners (52 to 68 Ohm), but only the
+drawn fingers are signed off. The n input reads higher than p on the
+extraction above 100 Hz only, where the gain nodes' wiring differs.
+
+Output window at ff on the drawn core
+-------------------------------------
+
+The window bench on the extraction gave -237 mV at ff with +5 uA into the next
+section: the outp half's nfet cascode xmcp was in triode, carrying 33 uA
+against 25 uA on the schematic. The output reference xma was drawn as two
+10 um fingers against the 5 um fingers of the output copies, so the quiescent
+current of the class-AB halves rose by a third at ff. xma is now four 5 um
+units, and the window bench on the schematic with drawn fingers reads 77, 27
+and 53 mV at tt, ss and ff.
+
+Phase margin of the drawn core at ff
+------------------------------------
+
+The loop bench on the extraction gave 53.0 degrees at ff against 55, with
+56.5 at tt and 60.9 at ss; the extraction puts about 160 fF of wiring on each
+sensing line (d1p, d1n) and 100 fF on the output stage's pmos gate line.
+Rc of 2/3.6 and 2/4.8 gave 54.5 and 55.9 degrees at ff. Rc of 2/6 (about
+1.2 kOhm, its zero with Cc near 55 MHz) gives 57.2, 62.2 and 67.8 degrees at ff,
+tt and ss, and 2/7.2 gave 58.5 degrees with 0.7 dB less gain margin; 2/6 is
+kept. The gain margin falls to 6.4 to 7.0 dB (loop bench, extraction of the
+commit that added this note), and the square wave's overshoot at ff from 44 to
+36 %.
+
+Common-mode loop and window benches on the extraction
+-----------------------------------------------------
+
+The cmfb bench broke the common-mode loop between the core's blocks, which the
+flat extraction no longer has, and the window bench saved device probes by
+their schematic names, which the extraction renumbers. The CMFB pairs' drains
+(cmd) and their diode (cmg) are now separate ports, joined in the section, and
+the cmfb bench opens the loop there in current. The window bench solves every
+sweep point again as an operating point, writes every device with ngspice's
+show, checks that the point's output current equals the sweep's within 1 nA
+and counts every conducting device of the core.
+

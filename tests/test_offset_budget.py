@@ -62,8 +62,7 @@ print i(vdd)
 
 
 def run_script(folder, models=MODELS, cells=CELLS, top=TOP):
-    files = {"header.spice": models + ".option seed=1\n.temp 27\n.param vdd=1.8\n", "cells.spice": cells,
-             "core.spice": "* no core\n", "top.spice": top}
+    files = {"header.spice": models + ".option seed=1\n.temp 27\n.param vdd=1.8\n", "cells.spice": cells, "top.spice": top}
     for name, text in files.items():
         (folder / name).write_text(text)
     run = folder / "run"
@@ -73,7 +72,6 @@ def run_script(folder, models=MODELS, cells=CELLS, top=TOP):
         "SIGNOFF_HEADER": str(folder / "header.spice"),
         "SIGNOFF_NETLIST": str(folder / "cells.spice"),
         "SIGNOFF_DIR": str(run),
-        "EUCAPH_CORE": str(folder / "core.spice"),
         "EUCAPH_TOP": str(folder / "top.spice"),
     }
     return subprocess.run(
@@ -279,3 +277,17 @@ def test_missing_file_fails(tmp_path):
     result = subprocess.run([sys.executable, str(SCRIPT)], cwd=ROOT, env=environment, capture_output=True, text=True)
     assert result.returncode != 0
     assert "not found" in result.stderr
+
+
+def test_fingers_with_their_mult_share_one_draw():
+    cells = budget.read_cells([CELLS.replace("w=4 l=4", "w=4 l=4 m=2 mult=2"), TOP])
+    _, devices = budget.build_copy(cells)
+    fingered = [device for device in devices if device.count == 2]
+    single = budget.Device("xinput.xm2n", "eucaph_input", "xm2n", "sky130_fd_pr__nfet_01v8", 4, 4)
+    assert len(fingered) == 1
+    assert fingered[0].kit_sigma == pytest.approx(single.kit_sigma / 2 ** 0.5)
+
+
+def test_fingers_without_their_mult_refused():
+    with pytest.raises(budget.BudgetError, match="m=2 and mult=3"):
+        budget.build_copy(budget.read_cells([CELLS.replace("w=4 l=4", "w=4 l=4 m=2 mult=3"), TOP]))

@@ -36,7 +36,6 @@ def run_script(folder, top_text):
         "SIGNOFF_VDD": "1.8",
         "SIGNOFF_TEMP": "27",
         "SIGNOFF_SEED": "1",
-        "EUCAPH_CORE": str(empty),
         "EUCAPH_TOP": str(top),
     }
     return subprocess.run(
@@ -209,7 +208,7 @@ def test_files_stay_in_run_folder(tmp_path):
     figures(run_standin(tmp_path, offset="400n"))
     deck = (tmp_path / "run" / "trim.sp").read_text()
     includes = [line.split()[1] for line in deck.splitlines() if line.startswith(".include")]
-    assert includes == [str(tmp_path / name) for name in ("header.spice", "empty.spice", "empty.spice", "top.spice")]
+    assert includes == [str(tmp_path / name) for name in ("header.spice", "empty.spice", "top.spice")]
     assert list((tmp_path / "home").iterdir()) == []
 
 

@@ -4,14 +4,18 @@ import re
 
 import numpy as np
 
+import headroom
 import waves
-from headroom import CURRENT_FLOOR
 
 FULL_SCALE = 10e-6
 SCALE = "i-sweep"
 OUTPUT = "i(vprobe)"
-PROBE = re.compile(r"@m\.(.+)\[(id|vds|vdsat)\]")
+SOURCE = "@isrc[dc]"
+CORE = "m.xdut.xcore."
 SAME_POINT = 1e-9
+SAME_LEVEL = 1e-12
+OP_FILE = re.compile(r"window_op_(.+)\.txt")
+PRINTED = re.compile(r"(\S+) = (\S+)")
 LEVELS = {"v(xdut.p)": "input level", "v(ldin)": "next section's input"}
 
 # the capacitor carries no dc, so the whole input reaches iout with its own sign
@@ -72,19 +76,65 @@ def parse(paths):
     if not values[0, 0] < 0 < values[-1, 0]:
         raise waves.BadData("the sweeps do not reach both signs of iin")
 
-    devices = {}
-    for column, name in enumerate(header):
-        probe = PROBE.fullmatch(name)
-        if probe:
-            devices.setdefault(probe[1], {})[probe[2]] = values[:, column]
-    if not devices:
-        raise waves.BadData(f"{paths[0]} has no device columns")
-    for name, columns in devices.items():
-        lacking = [key for key in ("id", "vds", "vdsat") if key not in columns]
-        if lacking:
-            raise waves.BadData(f"m.{name} has no {', '.join(lacking)}")
     levels = {name: values[:, header.index(name)] for name in LEVELS if name in header}
-    return values[:, 0], values[:, output], devices, levels
+    return values[:, 0], values[:, output], levels
+
+
+# one op's printed source level and i(vprobe)
+def operating_point(path):
+    values = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        printed = PRINTED.fullmatch(line.strip())
+        if not printed or printed[1].lower() not in (SOURCE, OUTPUT) or printed[1].lower() in values:
+            raise waves.BadData(f"{path} line {number}: not a single {SOURCE} or {OUTPUT}: {line.strip()}")
+        values[printed[1].lower()] = headroom.number(printed[2], f"{path} line {number}")
+    lacking = [name for name in (SOURCE, OUTPUT) if name not in values]
+    if lacking:
+        raise waves.BadData(f"{path} has no {', '.join(lacking)}")
+    return values[SOURCE], values[OUTPUT]
+
+
+# the core's devices at an op for every sweep point
+def operating_points(folder, iin, iout):
+    found = []
+    for path in sorted(folder.iterdir()):
+        named = OP_FILE.fullmatch(path.name)
+        if named:
+            found.append((named[1], *operating_point(path)))
+    if not found:
+        raise waves.BadData(f"{folder} holds no window_op_*.txt")
+
+    used, shows, differences = set(), [], []
+    for level, current in zip(iin, iout):
+        matches = [op for op in found if abs(op[1] - level) < SAME_LEVEL]
+        if len(matches) != 1:
+            raise waves.BadData(f"{len(matches)} ops at iin = {level * 1e6:.3g} uA, not one")
+        label, _, op_current = matches[0]
+        used.add(label)
+        differences.append(op_current - current)
+        if abs(op_current - current) > SAME_POINT:
+            raise waves.BadData(f"the op at iin = {level * 1e6:.3g} uA lies {(op_current - current) * 1e9:.3g} nA off the "
+                                f"sweep's {OUTPUT}, more than {SAME_POINT * 1e9:g} nA, so its margins belong to another solution")
+
+        show = folder / f"window_show_{label}.txt"
+        try:
+            devices = headroom.select(headroom.parse(show), CORE, [])
+        except waves.BadData as error:
+            raise waves.BadData(f"{show.name}: {error}") from None
+        shows.append({device["name"]: device for device in devices})
+    unused = [label for label, *_ in found if label not in used]
+    if unused:
+        raise waves.BadData(f"window_op_{unused[0]}.txt lies on neither sweep")
+
+    names = sorted(shows[0])
+    for level, show in zip(iin, shows):
+        if sorted(show) != names:
+            raise waves.BadData(f"the op at iin = {level * 1e6:.3g} uA holds other core devices than at "
+                                f"{iin[0] * 1e6:.3g} uA")
+    devices = {name: {key: np.array([show[name][key] for show in shows]) for key in headroom.WANTED} for name in names}
+    return devices, np.array(differences)
 
 
 def main():
@@ -95,7 +145,8 @@ def main():
 
     try:
         folder = waves.run_folder()
-        iin, iout, devices, levels = parse([folder / sweep for sweep in sweeps])
+        iin, iout, levels = parse([folder / sweep for sweep in sweeps])
+        devices, differences = operating_points(folder, iin, iout)
     except waves.BadData as error:
         waves.fail(error)
 
@@ -104,27 +155,29 @@ def main():
 
     names = sorted(devices)
     margins = np.array([np.abs(devices[name]["vds"]) - np.abs(devices[name]["vdsat"]) for name in names])
-    active = np.array([np.abs(devices[name]["id"]) > CURRENT_FLOOR for name in names])
+    active = np.array([np.abs(devices[name]["id"]) > headroom.CURRENT_FLOOR for name in names])
     counted = np.where(active, margins, np.inf)
 
-    lines = [f"{'iin_ua':>8} {'iout_ua':>9} {'error_pct':>10} {'margin_mv':>10}  device"]
+    lines = [f"{'iin_ua':>8} {'iout_ua':>9} {'error_pct':>10} {'op_na':>8} {'margin_mv':>10}  device"]
     for point in range(len(iin)):
         device = int(np.argmin(counted[:, point]))
+        worst = f"{counted[device, point] * 1e3:10.2f}  {names[device]}" if active[:, point].any() else f"{'-':>10}  -"
         lines.append(f"{iin[point] * 1e6:8.3f} {iout[point] * 1e6:9.4f} {error[point] / FULL_SCALE * 100:10.4f} "
-                     f"{counted[device, point] * 1e3:10.2f}  m.{names[device]}")
+                     f"{differences[point] * 1e9:8.4f} {worst}")
     (folder / "window.txt").write_text("\n".join(lines) + "\n")
 
     waves.figure("err_pct", abs(error[worst_error]) / FULL_SCALE * 100)
     waves.note(f"largest error at iin = {iin[worst_error] * 1e6:.3g} uA")
     for name, level in levels.items():
         waves.note(f"{LEVELS[name]} {name} from {level.min():.3f} to {level.max():.3f} V")
+    waves.note(f"every op within {np.abs(differences).max() * 1e9:.3g} nA of the sweep")
     if not active.any():
-        waves.note(f"no margin_mv: none of {len(names)} devices carries more than 10 nA")
+        waves.note(f"no margin_mv: none of {len(names)} core devices carries more than 10 nA")
         return
     device, point = np.unravel_index(np.argmin(counted), counted.shape)
     waves.figure("margin_mv", counted[device, point] * 1e3)
-    waves.note(f"worst device m.{names[device]} at iin = {iin[point] * 1e6:.3g} uA, "
-               f"{int(active.all(axis=1).sum())} of {len(names)} devices conduct at every point")
+    waves.note(f"worst device {names[device]} at iin = {iin[point] * 1e6:.3g} uA, "
+               f"{int(active.all(axis=1).sum())} of {len(names)} core devices conduct at every point")
 
 
 if __name__ == "__main__":

@@ -1,0 +1,31 @@
+eucaph core open-loop current gain on the drawn core
+
+.include circuit/eucaph_bias.spice
+
+vdd vdd 0 {vdd}
+iib vdd vbn 10u
+xbias vbn vbp vcn vcp iref vdd 0 eucaph_bias
+vref iref vdd 0
+
+* differential drive: outn returns to inp through 1e6 H and is held by 1 F, so the
+* loop sets the dc point and is open above a few mHz
+iinp 0 dp dc 0 ac 0.5
+iinn 0 dn dc 0 ac -0.5
+xdut dp dn dop don doc vbp vbn vcn vcp vdd 0 cm_dut cm_dut eucaph_core
+vdon don dox 0
+ldiff dox dp 1e6
+cdiff dox 0 1
+
+* outp terminated as in the section, outc into the next section's input
+xmtd dop vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xmdd dop dop 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+vdoc doc 0 1.0
+
+.control
+set num_threads=1
+op
+ac dec 10 1 1k
+let gaindb = db(i(vdon))
+meas ac gain_db find gaindb at=10
+.endc
+.end

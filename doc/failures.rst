@@ -296,6 +296,9 @@ again on the drawn fingers to two of 2.43/4. The rin bench then reads 27.3,
 devices gave a smaller spread between corners (52 to 68 Ohm), but only the
 drawn fingers are signed off. The n input reads higher than p on the
 extraction above 100 Hz only, where the gain nodes' wiring differs.
+Over 30 seeds at each corner (the sign-off run of ``.ci/run`` on commit
+6da16d7) p reads -0.75 to 121.5 Ohm and n 18.2 to 119.4 Ohm, 7 of 90 seeds
+outside 10 to 100 Ohm at each input, so both mismatch rows stay open.
 
 Output window at ff on the drawn core
 -------------------------------------

@@ -35,84 +35,95 @@ The benches in benches/ are plain ngspice decks with their post scripts.
 
 ## Results
 
-The table below is the first cut's. The loop-path revision (commit 03def27)
-changed the input cells' level shift and the output stage; its figures, from
-`signoff sim` runs of the schematic at the three corners, are in
-doc/loop_path.rst (stage lags and margins), doc/failures.rst (gain 76.8 to
-79.6 dB, gain-bandwidth 16.7 to 18.4 MHz, gain margin 8.1 to 8.7 dB, input
-resistance over 30 seeds at every corner, raw offset sigma 693 nA with every
-seed trimmed to 26 nA) and doc/crossings.rst (the crossings of the ranges). No
-whole sign-off run of the revision has been recorded yet.
+The core is drawn (doc/layout.rst), and every row below is signed off on its
+C-only extraction, with the bias block, the trim DAC and the all-pass R and C
+as schematics.
 
-All figures below are from the schematic: the core is not drawn yet. They come from
-one `signoff run signoff/eucaph.toml` of the circuit at commit 0eccb10 (4 min
-21 s on 8 cores, 31 CPU minutes), at tt 1.8 V 27 C, ss 1.71 V -40 C with high R
-and C, and ff 1.89 V 85 C with low R and C. Rows with samples ran 30 fixed
-seeds at tt.
+![The drawn core, 247.2 um by 204.1 um](doc/layout.png)
 
-| row | limit | tt | ss | ff | state |
-|---|---|---|---|---|---|
-| function_tt, function (tran, % of pk-pk) | <= 3 | 1.03 | 0.99 | 1.23 | met |
-| gain (openloop, dB) | >= 75 | 77.9 | 73.7 | 77.3 | pending at ss |
-| gbw (openloop, MHz) | >= 30 | 16.1 | 16.9 | 15.7 | pending |
-| rin_p, rin_n (rin, Ohm at 10 kHz) | 10 to 100 | 49.9 | 31.9 | 82.8 | met |
-| rin_p_positive, rin_n_positive (smallest, 1 Hz to 1 GHz, Ohm) | >= 0 | 49.5 | 31.7 | 82.3 | met |
-| rin_p_mismatch, rin_n_mismatch (30 seeds, Ohm) | 10 to 100 | 17.3 to 73.9 | | | met |
-| phase_margin (loop, deg) | >= 55 | 62.9 | 67.9 | 58.0 | met |
-| cmfb_phase_margin (cmfb, deg) | >= 45 | 90.7 | 91.0 | 90.6 | met |
-| startup (startup, us) | <= 20 | 0.47 | 1.49 | 0.03 | met |
-| power (startup, mW) | <= 1.3 | 0.72 | | | met |
-| offset_untrimmed (trim, 30 seeds, nA) | printed | -2681 to 1201, sigma 870 | | | printed |
-| offset_trimmed (trim, 30 seeds, nA) | <= 40 | 0.8 to 1007, 2 seeds over | | | pending |
-| trim_range (trim, 30 seeds, nA) | >= 1200 | 1652 to 1767 | | | met |
-| dac_monotonic (dac, smallest step, nA) | > 0 | 55.5 | 54.5 | 56.3 | met |
-| dac_monotonic_mismatch (30 seeds, nA) | > 0 | 47.0 to 56.0 | | | met |
-| allpass_f90 (ac, %) | -2 to 2 | -1.55 | -1.21 | -1.95 | met |
-| allpass_flatness (ac, dB) | <= 0.3 | 0.18 | 0.16 | 0.19 | met |
-| model_agreement | <= 1 % | | | | pending: no model |
-| rout (stretch, rout, Mohm) | >= 10 | 22.7 | 23.1 | 18.9 | met |
-| offset_drift (stretch, trim, 30 seeds, nA) | <= 40 | 15.8 to 449, 25 seeds over | | | missed |
-| headroom (project, smallest Vds - Vdsat, mV) | >= 0 | 88.7 | 45.6 | 63.6 | met |
-| window_error (project, DC iin +-5 uA, % of 10 uA) | <= 3 | 0.15 | 0.14 | 0.18 | met |
-| window_saturation (project, output stage, mV) | >= 0 | 84.2 | 107.4 | 58.7 | met |
+Each cell gives tt / ss / ff (tt 1.8 V 27 C, ss 1.71 V -40 C with high R and
+C, ff 1.89 V 85 C with low R and C). The schematic columns come from
+`signoff sim signoff/eucaph.toml ... --schematic --samples 0` on the circuits
+of commit 6da16d7 (run before mult was written beside m, which moves only the
+mismatch), whose schematics give the drawn fingers but no wiring; they hold no
+mismatch rows. The extracted columns come from the sign-off run
+that `.ci/run` made on a fresh clone of commit 6da16d7 (34 min 30 s on 8 cores,
+SIGNOFF OPEN); rows with samples ran 30 fixed seeds at each of their corners,
+and their cells give the least and greatest seed.
 
-The openloop bench also prints the common-mode gain, I(outn) for equal
-currents into both inputs. In the same run (schematic) it is -37.6 dB at
-159 kHz and -26.5 dB at 1 MHz at tt, -32.8 and -26.5 dB at ss, and -39.6 and
--26.2 dB at ff.
+| row | limit | schematic | extracted | state |
+|---|---|---|---|---|
+| function_tt (tran, % of pk-pk) | <= 3 | 0.929 / - / - | 1.26 / - / - | met |
+| function (tran, % of pk-pk) | <= 3 | 0.929 / 1.34 / 0.972 | 1.26 / 0.996 / 1.87 | met |
+| gain (openloop, dB) | >= 75 | 78.8 / 75.3 / 77.6 | 78.8 / 75.3 / 77.6 | met |
+| gbw (openloop, MHz) | >= 30 | 18.8 / 20.6 / 17.8 | 16.3 / 17.9 / 15.2 | pending |
+| rin_p (rin, Ohm at 10 kHz) | 10 to 100 | 27.9 / 69.4 / 73.5 | 27.3 / 68.7 / 72.8 | met |
+| rin_n (rin, Ohm at 10 kHz) | 10 to 100 | 27.9 / 69.4 / 73.5 | 35.3 / 74.8 / 82.1 | met |
+| rin_p_positive (smallest, 1 Hz to 1 GHz, Ohm) | >= 0 | 26.6 / 68.7 / 71.8 | 24.2 / 66.6 / 68.9 | met |
+| rin_n_positive (smallest, 1 Hz to 1 GHz, Ohm) | >= 0 | 26.6 / 68.8 / 71.8 | 27.5 / 69.0 / 73.0 | met |
+| rin_p_mismatch (30 seeds, Ohm) | 10 to 100 | - / - / - | -0.748 to 61.8 / 29.5 to 121.5 / 28.1 to 104.9 | pending |
+| rin_n_mismatch (30 seeds, Ohm) | 10 to 100 | - / - / - | 18.2 to 65.8 / 49.7 to 119.4 / 45.3 to 106.9 | pending |
+| phase_margin (loop, deg) | >= 55 | 72.7 / 78.4 / 67.4 | 62.2 / 67.8 / 57.2 | met |
+| cmfb_phase_margin (cmfb, deg) | >= 45 | 90.3 / 91.1 / 90.2 | 88.3 / 89.3 / 87.9 | met |
+| startup (startup, us) | <= 20 | 2.79 / 4.47 / 1.09 | 2.89 / 4.57 / 1.17 | met |
+| power (startup, mW) | <= 1.3 | 0.909 / - / - | 0.909 / - / - | met |
+| offset_untrimmed (trim, 30 seeds, nA) | printed | - / - / - | -1653 to 1384 / - / - | printed |
+| offset_trimmed (trim, 30 seeds, nA) | <= 40 | - / - / - | 2.84 to 28.3 / - / - | met |
+| trim_range (trim, 30 seeds, nA) | >= 1200 | - / - / - | 1642 to 1786 / - / - | met |
+| dac_monotonic (dac, smallest step, nA) | > 0 | 55.5 / 54.5 / 56.3 | 55.5 / 54.5 / 56.3 | met |
+| dac_monotonic_mismatch (30 seeds, nA) | > 0 | - / - / - | 48.6 to 56.6 / - / - | met |
+| allpass_f90 (ac, %) | -2 to 2 | -1.28 / -0.974 / -1.65 | -1.51 / -1.15 / -1.97 | met |
+| allpass_flatness (ac, dB) | <= 0.3 | 0.147 / 0.138 / 0.158 | 0.157 / 0.148 / 0.170 | met |
+| model_agreement (no model yet) | <= 1 % | - / - / - | - / - / - | pending |
+| rout (stretch, Mohm) | >= 10 | 17.5 / 17.4 / 15.9 | 17.5 / 17.4 / 15.9 | met |
+| offset_drift (stretch, trim, 30 seeds, nA) | <= 40 | - / - / - | 10.2 to 303.1 / - / - | missed |
+| headroom (project, smallest Vds - Vdsat, mV) | >= 0 | 79.1 / 43.1 / 54.5 | 79.1 / 45.0 / 54.5 | met |
+| gain_margin (project, loop, dB) | >= 10 | 6.02 / 5.46 / 6.83 | 6.78 / 6.44 / 6.96 | pending |
+| window_error (project, DC iin +-5 uA, % of 10 uA) | <= 3 | 0.137 / 0.164 / 0.148 | 0.137 / 0.164 / 0.148 | met |
+| window_saturation (project, every core device, mV) | >= 0 | 77.5 / 27.4 / 52.7 | 77.5 / 29.5 / 52.8 | met |
+
+The schematic columns of gbw, phase_margin and gain_margin show what the
+extraction costs: the wiring adds about 160 fF to each sensing line and 100 fF
+to the output stage's pmos gate line (Design failures, phase margin of the
+drawn core at ff). The input resistance reads higher at n than at p on the
+extraction above 100 Hz only, where the gain nodes' wiring differs. The
+openloop bench also prints the common-mode gain, I(outn) for equal currents
+into both inputs. On the extraction it is -43.5 and -28.4 dB at 159 kHz and
+1 MHz at tt, -37.9 and -28.5 dB at ss, and -41.8 and -28.1 dB at ff.
+
+The crossings of the ranges (supply and temperature corners crossed, and the
+passive corners swapped) were run on the schematic of commit 9d2646f and are
+in doc/crossings.rst; two of them miss and are listed.
 
 ### Raw offset
 
-The raw offset sigma at iout over the 30 seeds is 870 nA, against 0.45 uA in
-the plan's budget. The offset budget bench (`make offset-budget`, same commit,
-tt) steps every device by its one-sigma threshold mismatch and gives these
-terms, root-sum-square within each block (kit mismatch):
+The trim bench gives a raw offset at iout of -1653 to 1384 nA over the 30 seeds
+(sigma 675 nA) on the extraction, against 0.45 uA in the plan's budget,
+and trims every seed to 28.3 nA or less. The offset budget bench (`make
+offset-budget`, schematic of commit 6da16d7 at tt, kit mismatch) steps every
+device by its one-sigma threshold mismatch and gives these terms,
+root-sum-square within each block:
 
 | block | sigma at iout, nA | plan |
 |---|---|---|
-| input p cell (sensing diode, sources, static sink) | 267 | 350 for the input cells with their mirrors |
-| input n cell | 268 | |
-| conveying mirrors | 340 | |
-| outn half | 379 | 150 for the on copy |
-| outc copy | 378 | |
-| CMFB | 69 | 200 for all others |
+| input p cell (sensing diode, sources, static sink) | 286 | 350 for the input cells with their mirrors |
+| input n cell | 287 | |
+| conveying mirrors | 362 | |
+| outn half | 321 | 150 for the on copy |
+| outc copy | 319 | |
+| CMFB | 72 | 200 for all others |
 | bias, output reference, outp half, DAC at code 0 | under 1 | 50 for the DAC |
-| total, linear | 742 | 450 |
+| total, root-sum-square | 711 | 450 |
 
-The outn and outc halves copy 14 uA in weak inversion through nfet_01v8_lvt
-30/1 and pfet_01v8 60/0.7 devices, so 0.15 uA would need about twelve times
-their gate area. The gap between 742 nA and the 870 nA of the seeds is the
-particular draws and their non-linear part (Design failures, raw offset).
-
-That run's own verdict was SIGNOFF FAIL, because the pending rows were
-written after it. `.ci/run` on a fresh clone of the commit that added them,
-with an empty HOME, ended SIGNOFF OPEN and passed the pytest suite.
+The outn and outc halves copy their current in weak inversion, so 0.15 uA
+would need many times their gate area and would pull the output poles into the
+loop's crossover (Design failures, raw offset twice its budget).
 
 ### Open items
 
 signoff/pending lists every unmet row with its figure and reason, and what is
-not built yet: the drawn core, the Python model, the production trim
-procedure, the datasheet and the planted faults.
+not built yet: the Python model, the production trim procedure and the
+datasheet.
 
 ## Commands
 
@@ -120,13 +131,20 @@ The section's transient at typical, printing its figures:
 
     make tran
 
-The tests (the whole sign-off run and the project's pytest suite), as CI runs
-them through `.ci/run`:
+The drawn core (build/layout/eucaph_core.gds) and its picture:
+
+    make layout
+    make layout-png
+
+The tests (the drawing, the whole sign-off run on its extraction and the
+project's pytest suite), as CI runs them through `.ci/run`:
 
     make test
 
-Both need `signoff`, the sign-off command installed on the design machines,
-with ngspice and the sky130A kit under $PDK_ROOT; the tests also need python3
-with numpy and pytest. `signoff run` ends with one verdict line, and only
-SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
-on the pending list, signoff/pending, which `make test` prints first.
+They need `signoff`, the sign-off command installed on the design machines,
+with ngspice, Magic, netgen and KLayout and the sky130A kit under $PDK_ROOT;
+the tests also need python3 with numpy and pytest. `signoff run` ends with
+one verdict line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+everything that failed is on the pending list, signoff/pending, which `make
+test` prints first. `make test` runs signoff/eucaph_core.toml (DRC, LVS, the
+core's gain and the planted wrong connection) before signoff/eucaph.toml.

@@ -273,28 +273,32 @@ change has landed yet.
 
 The estimated wire loads have since left the input and output schematics, and
 LVS matches the drawing. With the finger changes below the core gain bench
-read 74.87 dB at ss on the extraction; the CMFB's static cascodes at the gain
-nodes (xmhp, xmhn) went from 16/2 to 24/3, which lifts their stack's output
-resistance by about half, and the core gain reads 78.8, 75.3 and 77.6 dB at
-tt, ss and ff (``signoff sim signoff/eucaph_core.toml core_gain``, extraction
-of the commit that added this note).
+read 74.87 dB at ss on the extraction (``signoff sim signoff/eucaph_core.toml
+core_gain`` on the working tree before commit 6da16d7); the CMFB's static
+cascodes at the gain nodes (xmhp, xmhn) went from 16/2 to 24/3, which lifts
+their stack's output resistance by about half, and the core gain reads 78.8,
+75.3 and 77.6 dB at tt, ss and ff on the extraction (the sign-off run of
+signoff/eucaph_core.toml that ``.ci/run`` made on commit 6da16d7).
 
 Input resistance on the drawn core
 ----------------------------------
 
-The first sign-off run on the extraction gave 6.7, 54.9 and 4.8 Ohm at p (tt,
-ss, ff) and 14.6, 61.5 and 13.2 Ohm at n, against 52, 55 and 68 Ohm on the
-schematic, and down to -44 Ohm over 30 seeds at tt. The drawing split each
+The first sign-off run on the extraction (``signoff run signoff/eucaph.toml
+--only spec`` on the working tree before commit 6da16d7) gave 6.7, 54.9 and
+4.8 Ohm at p (tt, ss, ff) and 14.6, 61.5 and 13.2 Ohm at n, against 52, 55 and
+68 Ohm on the schematic of single devices (``signoff sim --schematic``, same
+tree), and down to -44 Ohm over 30 seeds at tt. The drawing split each
 device into fingers whose widths differ from the schematic's single devices
 (the feedback copy as two 0.75 um fingers against the diode's two of 3 um),
 and the kit's models are binned by width, so a and the static currents moved.
 Fix: the sensing diode, its copies and the feedback copy are 1.5 um units, the
 input cell's schematic gives every device as drawn (m), and xmb was tuned
 again on the drawn fingers to two of 2.43/4. The rin bench then reads 27.3,
-68.7 and 72.8 Ohm at p and 35.3, 74.9 and 82.0 Ohm at n on the extraction, and
-27.9, 69.4 and 73.5 Ohm on the schematic with the same fingers. Single
-devices gave a smaller spread between corners (52 to 68 Ohm), but only the
-drawn fingers are signed off. The n input reads higher than p on the
+68.7 and 72.8 Ohm at p and 35.3, 74.8 and 82.1 Ohm at n on the extraction (the
+sign-off run of ``.ci/run`` on commit 6da16d7), and 27.9, 69.4 and 73.5 Ohm on
+the schematic with the same fingers (``signoff sim --schematic`` on the
+circuits of that commit). Single devices gave a smaller spread between
+corners (52 to 68 Ohm), but only the drawn fingers are signed off. The n input reads higher than p on the
 extraction above 100 Hz only, where the gain nodes' wiring differs.
 Over 30 seeds at each corner (the sign-off run of ``.ci/run`` on commit
 6da16d7) p reads -0.75 to 121.5 Ohm and n 18.2 to 119.4 Ohm, 7 of 90 seeds
@@ -303,26 +307,29 @@ outside 10 to 100 Ohm at each input, so both mismatch rows stay open.
 Output window at ff on the drawn core
 -------------------------------------
 
-The window bench on the extraction gave -237 mV at ff with +5 uA into the next
-section: the outp half's nfet cascode xmcp was in triode, carrying 33 uA
+The window bench on the extraction (``signoff sim`` on the working tree before
+commit 6da16d7) gave -237 mV at ff with +5 uA into the next section: the outp half's nfet cascode xmcp was in triode, carrying 33 uA
 against 25 uA on the schematic. The output reference xma was drawn as two
 10 um fingers against the 5 um fingers of the output copies, so the quiescent
 current of the class-AB halves rose by a third at ff. xma is now four 5 um
-units, and the window bench on the schematic with drawn fingers reads 77, 27
-and 53 mV at tt, ss and ff.
+units, and the window bench reads 77.5, 27.4 and 52.7 mV at tt, ss and ff on
+the schematic with drawn fingers (``signoff sim --schematic`` on the circuits
+of commit 6da16d7) and 77.5, 29.5 and 52.8 mV on the extraction (the sign-off
+run of ``.ci/run`` on that commit).
 
 Phase margin of the drawn core at ff
 ------------------------------------
 
-The loop bench on the extraction gave 53.0 degrees at ff against 55, with
-56.5 at tt and 60.9 at ss; the extraction puts about 160 fF of wiring on each
+The loop bench on the extraction (``signoff sim`` on the working tree before
+commit 6da16d7, as are the Rc trials below) gave 53.0 degrees at ff against
+55, with 56.5 at tt and 60.9 at ss; the extraction puts about 160 fF of wiring on each
 sensing line (d1p, d1n) and 100 fF on the output stage's pmos gate line.
 Rc of 2/3.6 and 2/4.8 gave 54.5 and 55.9 degrees at ff. Rc of 2/6 (about
-1.2 kOhm, its zero with Cc near 55 MHz) gives 57.2, 62.2 and 67.8 degrees at ff,
+1.2 kOhm, its zero with Cc near 55 MHz) gave 57.2, 62.2 and 67.8 degrees at ff,
 tt and ss, and 2/7.2 gave 58.5 degrees with 0.7 dB less gain margin; 2/6 is
-kept. The gain margin falls to 6.4 to 7.0 dB (loop bench, extraction of the
-commit that added this note), and the square wave's overshoot at ff from 44 to
-36 %.
+kept, and the square wave's overshoot at ff fell from 44 to 36 %. The sign-off
+run of ``.ci/run`` on commit 6da16d7 (extraction) reads the same 57.2, 62.2
+and 67.8 degrees, and a gain margin of 7.0, 6.8 and 6.4 dB at ff, tt and ss.
 
 Common-mode loop and window benches on the extraction
 -----------------------------------------------------

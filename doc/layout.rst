@@ -22,7 +22,7 @@ above it, and every net that leaves a row runs on its own metal3 trunk at the
 right-hand side. The two MIM capacitors stand in a column of their own beside
 the trunks, with both plates brought out on metal4. Every port and the nets
 gp, gn, sp and sn are labelled on their metal3 trunks in the top cell. The
-cell measures 247.2 um by 204.1 um.
+cell measures 247.2 um by 204.1 um (``make layout`` at commit 6da16d7).
 
 Matching
 --------
@@ -64,3 +64,7 @@ extraction at the three corners, and a planted wrong connection
 (tests/faults/layout_wrong_connection.patch) that LVS must refuse. In
 signoff/eucaph.toml the core carries the same layout, so every bench of the
 section simulates the extraction.
+
+In the run that ``.ci/run`` made on a fresh clone of commit 6da16d7 this
+configuration ended SIGNOFF PASS, with the core gain at 78.8, 75.3 and 77.6 dB
+at tt, ss and ff on the extraction.

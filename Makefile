@@ -1,6 +1,6 @@
 CONFIG = signoff/eucaph.toml
 
-.PHONY: tran test signoff pytest pending trimdac offset-budget layout layout-png crossings
+.PHONY: tran test signoff pytest pending trimdac offset-budget layout layout-png crossings datasheet
 
 # the section's transient at typical, printing its figures
 tran:
@@ -45,3 +45,9 @@ layout-png: layout
 # shortest benches at the crossings of the ranges, outside CI
 crossings:
 	python3 benches/crossings.py
+
+JOBS ?= 2
+
+# plots of the datasheet in doc/, from their own runs in build/datasheet
+datasheet:
+	python3 doc/plots.py -j $(JOBS)

@@ -51,5 +51,8 @@ let f90_err_pct = 100*(f90/f0 - 1)
 let mag_dev_db = max(abs(magmax), abs(magmin))
 let f0_khz = f0/1e3
 print f0_khz f90_err_pct mag_dev_db
+let ideal_deg = -360/pi*atan(real(frequency)/real(f0))
+set wr_singlescale wr_vecnames
+wrdata ac.dat magdb phase ideal_deg
 .endc
 .end

@@ -52,5 +52,7 @@ meas ac db180 find loopdb at=f180
 let f180_mhz = f180/1e6
 let gm_db = -db180
 print f180_mhz gm_db
+set wr_singlescale wr_vecnames
+wrdata loop.dat loopdb loopph
 .endc
 .end

@@ -1,14 +1,12 @@
 #!/usr/bin/env python3
 import math
-import os
 import re
 import sys
 from dataclasses import dataclass, field
-from pathlib import Path
 
+import command_bench
 import ngspice_pipe
 
-ROOT = Path(__file__).resolve().parent.parent
 TOP = "eucaph"
 SUFFIX = "_budget"
 
@@ -406,23 +404,8 @@ def report(name, value):
     print(f"{name} = {value:.6g}", flush=True)
 
 
-def input_paths():
-    paths = {}
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
-        if not os.environ.get(name):
-            raise BudgetError(f"{name} is not set")
-        paths[name] = Path(os.environ[name]).resolve()
-    paths["EUCAPH_TOP"] = Path(os.environ.get("EUCAPH_TOP") or ROOT / "circuit/eucaph.spice").resolve()
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "EUCAPH_TOP"):
-        if not paths[name].is_file():
-            raise BudgetError(f"{name} file {paths[name]} not found")
-    if not paths["SIGNOFF_DIR"].is_dir():
-        raise BudgetError(f"run folder {paths['SIGNOFF_DIR']} not found")
-    return paths
-
-
 def main():
-    paths = input_paths()
+    paths = command_bench.input_paths(BudgetError)
     run = paths["SIGNOFF_DIR"]
     cells = read_cells(paths[name].read_text() for name in ("SIGNOFF_NETLIST", "EUCAPH_TOP"))
     copy_text, devices = build_copy(cells)

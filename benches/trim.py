@@ -1,13 +1,17 @@
 #!/usr/bin/env python3
 import math
-import os
 import re
 import sys
 from pathlib import Path
 
+import command_bench
 import ngspice_pipe
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "production"))
+
+import eucaph_trim  # noqa: E402
+
 CODE_LIMIT = 31
 DRIFT_TEMPERATURES = (-40, 85)
 
@@ -112,25 +116,6 @@ def drift_na(at_reference, at_cold, at_hot):
     return 1e9 * max(abs(at_cold - at_reference), abs(at_hot - at_reference))
 
 
-def choose_code(measure):
-    low, high = -CODE_LIMIT, CODE_LIMIT
-    if measure(high) <= measure(low):
-        raise TrimError("iout does not rise from code -31 to +31")
-    if measure(low) >= 0:
-        return low
-    if measure(high) <= 0:
-        return high
-
-    # binary search on the sign change, low stays below zero and high at or above it
-    while high - low > 1:
-        middle = (low + high) // 2
-        if measure(middle) < 0:
-            low = middle
-        else:
-            high = middle
-    return min((low, high), key=lambda code: abs(measure(code)))
-
-
 class Session(ngspice_pipe.Session):
     def __init__(self, deck, log):
         super().__init__(deck, log, TrimError, "trim_done", FAILURE_LINE)
@@ -155,23 +140,14 @@ def report(name, value):
     print(f"{name} = {value:.3f}", flush=True)
 
 
-def input_paths():
-    paths = {}
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
-        if not os.environ.get(name):
-            raise TrimError(f"{name} is not set")
-        paths[name] = Path(os.environ[name]).resolve()
-    paths["EUCAPH_TOP"] = Path(os.environ.get("EUCAPH_TOP") or ROOT / "circuit/eucaph.spice").resolve()
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "EUCAPH_TOP"):
-        if not paths[name].is_file():
-            raise TrimError(f"{name} file {paths[name]} not found")
-    if not paths["SIGNOFF_DIR"].is_dir():
-        raise TrimError(f"run folder {paths['SIGNOFF_DIR']} not found")
-    return paths
+def write_readings(path, readings):
+    lines = [",".join(eucaph_trim.HEADER)]
+    lines += [f"{code},{'' if readings[code] is None else f'{readings[code]:.9e}'}" for code in sorted(readings)]
+    path.write_text("\n".join(lines) + "\n")
 
 
 def main():
-    paths = input_paths()
+    paths = command_bench.input_paths(TrimError)
     run = paths["SIGNOFF_DIR"]
     deck = run / "trim.sp"
     deck.write_text(
@@ -192,19 +168,38 @@ def main():
                     measured[code] = session.current(code)
                 return measured[code]
 
-            at_zero, at_top, at_bottom = measure(0), measure(CODE_LIMIT), measure(-CODE_LIMIT)
-            report("offset_raw_na", 1e9 * at_zero)
-            report("range_na", range_na(at_zero, at_top, at_bottom))
+            refusal = None
+            try:
+                result = eucaph_trim.trim(measure)
+                code, readings = result.code, result.readings
+            except eucaph_trim.Refused as error:
+                refusal, readings = error, error.readings
+                code = error.end_code if isinstance(error, eucaph_trim.OutOfRange) else None
 
-            code = choose_code(measure)
-            trimmed = session.current(code)
+            # the procedure's readings in the tester's log format, which eucaph_trim.py reads back
+            write_readings(run / "trim_readings.csv", readings)
+
+            if 0 in readings:
+                report("offset_raw_na", 1e9 * readings[0])
+                report("range_na", range_na(measure(0), measure(CODE_LIMIT), measure(-CODE_LIMIT)))
+            if code is None:
+                raise TrimError(f"part refused: {refusal}")
+
+            # a part outside the range keeps its end code, so its figures fail honestly
+            reading = measure(code)
+            reference = session.current(code)
             cold, hot = [session.current_at(temperature) for temperature in DRIFT_TEMPERATURES]
         finally:
             session.close()
 
-    report("offset_na", 1e9 * abs(trimmed))
-    report("drift_na", drift_na(trimmed, cold, hot))
+    report("offset_na", 1e9 * abs(reading))
+    report("drift_na", drift_na(reference, cold, hot))
     print(f"code = {code}", flush=True)
+    if refusal:
+        print(f"trim: part refused, figures at end code {code:+d}: {refusal}", file=sys.stderr, flush=True)
+    else:
+        print(f"trim: code {code:+d} solved at {result.solved:+.2f}, {result.walked} codes walked past the neighbours",
+              file=sys.stderr, flush=True)
 
 
 if __name__ == "__main__":

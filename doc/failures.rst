@@ -343,3 +343,20 @@ sweep point again as an operating point, writes every device with ngspice's
 show, checks that the point's output current equals the sweep's within 1 nA
 and counts every conducting device of the core.
 
+
+Input resistance bench with a shared bias
+-----------------------------------------
+
+The rin bench drove the p input of one core and the n input of a second core
+in the same ac analysis, with both cores on one bias block. The model bench,
+whose first deck put four cores on one bias, read 60.6 Ohm at p at ff where
+the rin bench read 72.8, and a lone core with the other drives set to zero read
+66.2; with only the p core driven, the undriven n core's input read -12.5
+Ohm. The driven core's gain nodes swing and move the shared bias lines through
+the gate capacitances, and those lines set the other core's input cell. Every
+core of the rin and openloop benches, and of the model bench's core deck, now
+has its own bias block, as in the section. ``signoff sim`` on the working tree
+before the model's commit reads 22.4, 64.2 and 60.6 Ohm at p and 40.2, 79.3
+and 94.2 Ohm at n at tt, ss and ff, where the shared bias gave 27.3, 68.7 and
+72.8 at p and 35.3, 74.8 and 82.1 at n. Over 30 seeds the n input now reads
+up to 135.1 Ohm at ff, so rin_n_mismatch stays pending with these figures.

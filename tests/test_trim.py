@@ -149,21 +149,23 @@ def test_drift_takes_larger_change():
     assert trim.drift_na(10e-9, 0.0, -25e-9) == pytest.approx(35)
 
 
-# search
+# procedure on the bench's side
 
 @pytest.mark.parametrize("offset, code", [(400e-9, -7), (-700e-9, 13), (0.0, 0), (27e-9, 0), (28e-9, -1)])
-def test_choose_code(offset, code):
-    assert trim.choose_code(linear(offset)) == code
+def test_procedure_code(offset, code):
+    assert trim.eucaph_trim.trim(linear(offset)).code == code
 
 
-def test_choose_code_at_end_of_range():
-    assert trim.choose_code(linear(3e-6)) == -31
-    assert trim.choose_code(linear(-3e-6)) == 31
+@pytest.mark.parametrize("offset, end_code", [(3e-6, -31), (-3e-6, 31)])
+def test_procedure_at_end_of_range(offset, end_code):
+    with pytest.raises(trim.eucaph_trim.OutOfRange) as refusal:
+        trim.eucaph_trim.trim(linear(offset))
+    assert refusal.value.end_code == end_code
 
 
-def test_choose_code_refuses_falling_dac():
-    with pytest.raises(trim.TrimError):
-        trim.choose_code(linear(100e-9, lsb=-55e-9))
+def test_procedure_refuses_falling_dac():
+    with pytest.raises(trim.eucaph_trim.Refused):
+        trim.eucaph_trim.trim(linear(100e-9, lsb=-55e-9))
 
 
 # script on the stand-in
@@ -179,7 +181,7 @@ def test_known_offset(tmp_path, offset, code, raw):
 
 @pytest.mark.parametrize(
     "lsb_up, lsb_down, expected",
-    [("50n", "58n", 31 * 50), ("58n", "45n", 31 * 45)],
+    [("53n", "57n", 31 * 53), ("57n", "52n", 31 * 52)],
     ids=["up_smaller", "down_smaller"],
 )
 def test_range(tmp_path, lsb_up, lsb_down, expected):
@@ -192,6 +194,30 @@ def test_wrong_direction_fails(tmp_path):
     assert result.returncode != 0
     assert "range_na = -1705.000" in result.stdout.splitlines()
     assert "offset_na" not in result.stdout
+
+
+def test_uneven_halves_refused_with_range(tmp_path):
+    result = run_standin(tmp_path, lsb_up="58n", lsb_down="45n")
+    assert result.returncode != 0
+    assert "scatter" in result.stderr
+    assert "range_na = 1395.000" in result.stdout.splitlines()
+    assert "offset_na" not in result.stdout
+
+
+@pytest.mark.parametrize("offset, end_code, left", [("1.8u", -31, 95), ("-1.75u", 31, 45)])
+def test_outside_range_keeps_end_code(tmp_path, offset, end_code, left):
+    done = run_standin(tmp_path, offset=offset)
+    assert "outside the trim range" in done.stderr
+    result = figures(done)
+    assert result["code"] == end_code
+    assert result["offset_na"] == pytest.approx(left, abs=0.01)
+
+
+def test_readings_logged_for_the_tester(tmp_path):
+    result = figures(run_standin(tmp_path, offset="-700n"))
+    readings = trim.eucaph_trim.read_log(tmp_path / "run" / "trim_readings.csv")
+    assert set(readings) >= {-16, 0, 16, 12, 13, 14}
+    assert trim.eucaph_trim.trim(trim.eucaph_trim.logged(readings)).code == result["code"]
 
 
 @pytest.mark.parametrize(

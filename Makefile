@@ -49,5 +49,5 @@ crossings:
 JOBS ?= 2
 
 # plots of the datasheet in doc/, from their own runs in build/datasheet
-datasheet:
+datasheet: layout-png
 	python3 doc/plots.py -j $(JOBS)

@@ -1,0 +1,178 @@
+# EUCAPH datasheet
+
+EUCAPH is a first-order current-mode all-pass section for group-delay
+equalisation in current-mode filter chains, built in SKY130 around a trimmed,
+fully differential current-mode operational amplifier (COA). A current at iin
+returns at iout as I (G - sC)/(G + sC), with R = 50 kOhm (res_high_po) and
+C = 20 pF (cap_mim_m3_1), so the phase passes -90 degrees at
+1/(2 pi R C) = 159.15 kHz and the magnitude stays flat. Each COA input is a
+positive-feedback class-A cell whose input resistance is pulled toward zero
+and kept positive. A 6-bit sign-magnitude current DAC, set from pins, trims
+the output offset current in production.
+
+## Pins
+
+| pin | kind | function |
+|---|---|---|
+| iin | current in | section input (node X), near the input level of 0.9 to 1.1 V |
+| iout | current out | section output, into the next section's iin |
+| ibias | current in | 10 uA bias current, sourced into the pin from vdd |
+| trim5 | logic in | sign: 0 adds current at n (iout rises), 1 at p (iout falls) |
+| trim4 to trim0 | logic in | magnitude, 16, 8, 4, 2 and 1 LSB of about 55 nA |
+| vdd, vss | supply | |
+
+Logic levels are 0 and vdd. The code is held static in operation.
+
+## Operating conditions
+
+| parameter | min | typ | max | unit |
+|---|---|---|---|---|
+| supply vdd | 1.71 | 1.8 | 1.89 | V |
+| temperature | -40 | 27 | 85 | C |
+| bias current into ibias | | 10 | | uA |
+| signal current at iin, for the window below | -5 | | 5 | uA |
+| source at iin (as characterised) | | 10 MOhm and 0.2 pF | | |
+| load at iout | | the next section's iin | | |
+
+## Electrical characteristics
+
+Each cell gives tt / ss / ff: tt is typical process at 1.8 V and 27 C, ss is
+slow process at 1.71 V and -40 C with high R and C, and ff is fast process at
+1.89 V and 85 C with low R and C. The core (input stage, output stage, CMFB,
+Cc and Rc) is simulated from its drawn layout's C-only extraction, with the
+bias block, the DAC and the all-pass R and C as schematics. Every figure marked
+extracted or model comes from the sign-off run that `.ci/run` made on a fresh
+clone of commit b38e24d (run S below). Rows with 30 seeds give the least and
+greatest seed.
+
+| parameter | conditions | tt / ss / ff | unit | source |
+|---|---|---|---|---|
+| f0 = 1/(2 pi R C) | kit R and C at the corner | 159.2 / 130.3 / 201.2 | kHz | extracted (ac) |
+| -90 degree frequency, error from f0 | into a second section | -1.51 / -1.15 / -1.97 | % | extracted (ac) |
+| magnitude deviation | 1 kHz to 1 MHz | 0.157 / 0.148 / 0.170 | dB | extracted (ac) |
+| sine and square wave error | 10 uA pk-pk, 159 kHz sine, 1 MHz square | 1.26 / 0.996 / 1.87 | % of pk-pk | extracted (tran) |
+| open-loop current gain | I(outn)/(I(p) - I(n)) at 10 Hz | 78.8 / 75.3 / 77.6 | dB | extracted (openloop) |
+| gain-bandwidth product | | 16.3 / 17.9 / 15.2 | MHz | extracted (openloop) |
+| phase margin | unity current feedback, as in the section | 62.2 / 67.8 / 57.2 | deg | extracted (loop) |
+| gain margin | | 6.8 / 6.4 / 7.0 | dB | extracted (loop) |
+| CMFB phase margin | | 88.3 / 89.3 / 87.9 | deg | extracted (cmfb) |
+| input resistance at p | 10 kHz | 22.4 / 64.2 / 60.6 | Ohm | extracted (rin) |
+| input resistance at n | 10 kHz | 40.2 / 79.3 / 94.2 | Ohm | extracted (rin) |
+| input resistance at p, 30 seeds | 10 kHz | -4.07 to 55.3 / 26.5 to 115.3 / 23.3 to 91.6 | Ohm | extracted (rin) |
+| input resistance at n, 30 seeds | 10 kHz | 19.6 to 73.9 / 47.5 to 121.6 / 71.3 to 135.1 | Ohm | extracted (rin) |
+| output resistance, smallest output | 10 Hz | 17.5 / 17.4 / 15.9 | MOhm | extracted (rout) |
+| output noise at iout | 159.15 kHz | 16.95 / 17.58 / 16.53 | pA/sqrt(Hz) | extracted (.noise in the model bench) |
+| output noise at iout | 1 kHz to 1 MHz | 16.43 / 16.90 / 16.17 | nA rms | extracted (.noise in the model bench) |
+| DC transfer error | iin -5 to +5 uA into a second section | 0.137 / 0.164 / 0.148 | % of 10 uA | extracted (window) |
+| start-up time | supply and ibias together | 2.89 / 4.57 / 1.17 | us | extracted (startup) |
+| supply power | input idle, ibias included | 0.909 / - / - | mW | extracted (startup) |
+| DAC LSB | codes -31 to +31 | 55.7 / 54.7 / 56.4 | nA | schematic (model bench) |
+
+The input resistances miss the specification's 10 to 100 Ohm over 30 seeds on
+some seeds (up to 135.1 Ohm at n at ff, and -4.07 Ohm at p at tt, which is a
+negative input resistance). The gain-bandwidth product misses its 30 MHz at
+every corner and the gain margin the project's 10 dB. These rows are open, and
+signoff/pending gives each with its figure. The output noise is dominated by
+the input cells' sensing diodes and their static sinks (flicker and
+channel noise), about 4 pA/sqrt(Hz) from each of the diodes' eight fingers at
+tt in ngspice's list of generators. The 50 kOhm resistor adds 0.81 pA/sqrt(Hz)
+at tt, within 0.7 % of its 4kT/R current noise times 2 sC/(G + sC).
+
+The plots are drawn by doc/plots.py (`make datasheet`) from its own runs of
+the ac, loop, tran and trim benches on a fresh clone of commit b38e24d, which
+read the same figures as run S.
+
+![All-pass magnitude and phase at the three corners](datasheet_allpass.png)
+
+![Loop gain at the corner with the least phase margin](datasheet_loop.png)
+
+![Square-wave response at tt](datasheet_square.png)
+
+## Offset and trim
+
+The trim bench runs the production procedure below on 30 mismatch seeds at tt,
+with ngspice as the tester, and keeps one ngspice session a seed so that every
+code sees the same mismatch draw. In run S:
+
+| figure | 30 seeds at tt | limit |
+|---|---|---|
+| offset at iout before trim (code 0) | -1653 to 1384 nA | printed |
+| offset at iout after trim | 2.84 to 28.3 nA | at most 40 nA |
+| trim range, the smaller side of codes -31 and +31 | 1642 to 1786 nA | at least 1200 nA |
+| drift after trim, 27 C to -40 C and 85 C | up to 303 nA, 25 of 30 seeds over 40 | 40 nA (stretch, missed) |
+
+The raw offset's sigma is 0.69 uA over these seeds. The offset budget bench
+(`make offset-budget`, on the schematic at tt) puts 0.29 uA on each input
+cell, 0.36 uA on the conveying mirrors and 0.32 uA on each of the outn half
+and the outc copy. The
+trimmed offset holds, but the offset follows temperature, so a part trimmed
+at 27 C drifts by several LSB at the ends of the range.
+
+![Offset before and after trim, 30 seeds at tt](datasheet_offset.png)
+
+## Trim procedure in production
+
+The procedure is production/eucaph_trim.py. The tester measures the output
+offset current at iout with the input idle and the next section as load.
+
+1. Measure at codes -16, 0 and +16 and fit a line by least squares.
+2. Refuse the part if the slope is not positive, lies outside 0.6 to 1.5 times
+   55 nA a code, the three readings are not monotonic, or they scatter about
+   the line by more than 0.5 LSB.
+3. Solve the line for the code that nulls the offset. A solved code beyond
+   +-31 refuses the part as out of range, and says by how much.
+4. Measure that code and its neighbours. Every one-code step must lie within
+   -0.25 to 3 LSB. Where the readings do not change sign, step on toward the
+   sign change, at most four codes.
+5. Keep the measured code with the smallest offset.
+
+The command reads the tester's log, a CSV file with the header `code,iout_a`
+and the offset in amperes:
+
+    python3 production/eucaph_trim.py part.csv
+
+| exit | output | meaning |
+|---|---|---|
+| 0 | `code = N`, `iout_a = ...` | trimmed, program code N |
+| 1 | `refused: ...` and the readings as CSV | the part is rejected, with the cause |
+| 2 | one line on stderr | the log is unreadable (header, units, a field, a code logged twice) |
+| 3 | `measure ...` | measure these codes, add them to the log and run again |
+
+A missing or non-finite reading refuses the part, and a value above 1 mA is
+taken as a log in the wrong unit. The tests cover an ideal DAC, a DAC with one
+LSB of differential error at the major carry, offsets near either end of the
+range, and garbled logs (noise of several LSB, a missing reading, a swapped
+sign, a stuck reading, nanoamperes logged as amperes). The checks catch
+readings that are wrong by several LSB, but noise near one LSB can pass them,
+so each reading must be averaged to well under one LSB.
+
+## Model
+
+model/eucaph_model.py gives the section's T(s) from the core's open-loop gain,
+gain-bandwidth product and second pole, the input resistances at p and n,
+node X's capacitance, the output admittance of outc, the source and the next
+section as load, with the corner's own R and C. The model bench
+(benches/model.py) takes each of these from its own block simulations at the
+corner, simulates the section's transistor AC beside them and prints the
+agreement. In run S:
+
+| figure | tt / ss / ff | source |
+|---|---|---|
+| -90 degree frequency, model | 156.83 / 128.79 / 197.23 kHz | model |
+| -90 degree frequency, transistors | 156.81 / 128.77 / 197.28 kHz | extracted |
+| agreement | 0.010 / 0.018 / 0.024 % (limit 1 %) | model |
+| magnitude deviation, 1 kHz to 1 MHz | 0.157 / 0.145 / 0.169 dB | model |
+| -90 degree frequency over the kit's R and C corners | 123.8 to 206.1 / 128.8 to 214.6 / 118.4 to 197.2 kHz | model |
+| node X capacitance beside C (source excluded) | 58.2 / 59.9 / 56.6 fF | model, from the kit's R and C and the section's wire load |
+| trimmed offset bound, half the largest DAC step | 27.9 / 27.4 / 28.2 nA | model, from the DAC's block run |
+
+The spread over R and C is the model's answer with the corner's own core and
+the kit's resistor and capacitor at typical and at each of their four
+extremes. The loss of phase comes mostly from the finite gain-bandwidth
+product (about f0/GBW) and from node X's capacitance.
+
+## Layout
+
+![The drawn core, 247.2 um by 204.1 um](layout.png)
+
+The core's layout is described in the layout notes (doc/layout.rst).

@@ -360,6 +360,14 @@ def passive_header(header, corner):
     return text
 
 
+def check_output_admittance(conductance, capacitance):
+    # a negative part would make outc an active load, which the model does not describe
+    if conductance <= 0:
+        raise BenchError(f"outc's output conductance reads {conductance:.4g} S, not positive")
+    if capacitance < 0:
+        raise BenchError(f"outc's output capacitance reads {capacitance:.4g} F, negative")
+
+
 def dac_table(figures):
     table = {}
     for code in range(-CODE_LIMIT, CODE_LIMIT + 1):
@@ -401,6 +409,7 @@ def main():
     noise = section_noise.run(header, netlist, top, run / "noise", temperature)
 
     # the model at this corner
+    check_output_admittance(core["gout"], core["cout"])
     gbw = core["gbw"]
     model_core = Core(
         gain=10 ** (core["gain_db"] / 20),
@@ -408,8 +417,8 @@ def main():
         second_pole=second_pole(gbw, core["phase_low"], core["phase_gbw"]),
         rin_p=core["rin_p"],
         rin_n=core["rin_n"],
-        rout=1 / core["gout"] if core["gout"] > 0 else math.inf,
-        cout=max(core["cout"], 0.0),
+        rout=1 / core["gout"],
+        cout=core["cout"],
     )
     cx = section["c_r_end"] + section["c_top"] + wire_load(top)
     model = Section(section["r"], section["c"], model_core, cx, SOURCE_R, SOURCE_C, load=True)

@@ -161,6 +161,17 @@ def test_second_pole_from_the_phase_at_gbw():
     assert bench.second_pole(15e6, 0.0, -80.0) == math.inf
 
 
+@pytest.mark.parametrize("conductance, capacitance, message", [
+    (0.0, 95e-15, "conductance reads 0 S"),
+    (-5e-8, 95e-15, "not positive"),
+    (5e-8, -1e-15, "capacitance reads -1e-15 F, negative"),
+])
+def test_output_admittance_of_outc_must_be_passive(conductance, capacitance, message):
+    with pytest.raises(bench.BenchError, match=message):
+        bench.check_output_admittance(conductance, capacitance)
+    bench.check_output_admittance(5e-8, 95e-15)
+
+
 def test_wire_load_on_iin(tmp_path):
     top = tmp_path / "top.spice"
     top.write_text(".subckt eucaph iin iout vss\ncwiin iin vss 50f\ncwp p vss 50f\ncextra iin vss 0.1p\n.ends\n")

@@ -1,3 +1,4 @@
+import math
 import os
 from pathlib import Path
 
@@ -18,3 +19,14 @@ def input_paths(error):
     if not paths["SIGNOFF_DIR"].is_dir():
         raise error(f"run folder {paths['SIGNOFF_DIR']} not found")
     return paths
+
+
+def number(text, where, error):
+    """A finite float read from ngspice's output, or error naming where it stood."""
+    try:
+        value = float(text)
+    except ValueError:
+        raise error(f"garbled number {text!r} in {where}") from None
+    if not math.isfinite(value):
+        raise error(f"value is not finite in {where}")
+    return value

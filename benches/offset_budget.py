@@ -298,13 +298,7 @@ def check(reply, what):
 
 
 def number(text, line):
-    try:
-        value = float(text)
-    except ValueError:
-        raise BudgetError(f"garbled value in {line!r}") from None
-    if not math.isfinite(value):
-        raise BudgetError(f"value is not finite in {line!r}")
-    return value
+    return command_bench.number(text, repr(line), BudgetError)
 
 
 def read_current(reply):

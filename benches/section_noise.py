@@ -4,6 +4,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import command_bench
+
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 from eucaph_model import Section  # noqa: E402
 
@@ -106,13 +108,7 @@ class NoiseError(Exception):
 
 
 def number(text, where):
-    try:
-        value = float(text)
-    except ValueError:
-        raise NoiseError(f"garbled number {text!r} in {where}") from None
-    if not math.isfinite(value):
-        raise NoiseError(f"value is not finite in {where}")
-    return value
+    return command_bench.number(text, where, NoiseError)
 
 
 def read_sweep(text):

@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-import math
 import re
 import sys
 from pathlib import Path
@@ -82,13 +81,7 @@ def parse_value(line):
     match = VALUE_LINE.match(line.strip())
     if not match:
         raise TrimError(f"garbled value line {line!r}")
-    try:
-        value = float(match.group(1))
-    except ValueError:
-        raise TrimError(f"garbled value line {line!r}") from None
-    if not math.isfinite(value):
-        raise TrimError(f"value is not finite in {line!r}")
-    return value
+    return command_bench.number(match.group(1), repr(line), TrimError)
 
 
 def read_operating_point(reply):

@@ -116,9 +116,12 @@ signoff/eucaph.toml model` at each corner):
 | transistors' f-90 error, % | -1.51 / -1.15 / -1.97 | -3.01 / -2.33 / -3.88 |
 | agreement, % | 0.010 / 0.018 / 0.024 | 0.156 / 0.181 / 0.131 |
 
-The fault's sign-off entry fails allpass_f90, which the transistors miss at every corner with it. The output noise at
-iout, from a .noise run of the section (Sparse 1.3 solver, as KLU gives no
-noise), is 16.95 / 17.58 / 16.53 pA/sqrt(Hz) at 159.15 kHz and 16.43 / 16.90 /
+The fault's sign-off entry fails allpass_f90, which the transistors miss at
+every corner with it.
+
+In the sign-off run on commit b38e24d (extracted core), the model bench's
+.noise run of the section (Sparse 1.3 solver, as KLU gives no noise) gives an
+output noise at iout of 16.95 / 17.58 / 16.53 pA/sqrt(Hz) at 159.15 kHz and 16.43 / 16.90 /
 16.17 nA rms from 1 kHz to 1 MHz; the 50 kOhm resistor's share is 0.81 / 0.75
 / 0.82 pA/sqrt(Hz), within 0.7 % of its 4kT/R current noise through
 2 sC/(G + sC).

@@ -75,7 +75,8 @@ every corner and the gain margin the project's 10 dB. These rows are open, and
 signoff/pending gives each with its figure. The output noise is dominated by
 the input cells' sensing diodes and their static sinks (flicker and
 channel noise), about 4 pA/sqrt(Hz) from each of the diodes' eight fingers at
-tt in ngspice's list of generators. The 50 kOhm resistor adds 0.81 pA/sqrt(Hz)
+tt in the list of generators of the model bench's noise log (read in the
+sign-off run on a fresh clone of commit f27602a, whose circuits are run S's). The 50 kOhm resistor adds 0.81 pA/sqrt(Hz)
 at tt, within 0.7 % of its 4kT/R current noise times 2 sC/(G + sC).
 
 The plots are drawn by doc/plots.py (`make datasheet`) from its own runs of
@@ -102,7 +103,7 @@ code sees the same mismatch draw. In run S:
 | drift after trim, 27 C to -40 C and 85 C | up to 303 nA, 25 of 30 seeds over 40 | 40 nA (stretch, missed) |
 
 The raw offset's sigma is 0.69 uA over these seeds. The offset budget bench
-(`make offset-budget`, on the schematic at tt) puts 0.29 uA on each input
+(`make offset-budget`, on the schematic of commit 6da16d7 at tt) puts 0.29 uA on each input
 cell, 0.36 uA on the conveying mirrors and 0.32 uA on each of the outn half
 and the outc copy. The
 trimmed offset holds, but the offset follows temperature, so a part trimmed

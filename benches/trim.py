@@ -133,12 +133,6 @@ def report(name, value):
     print(f"{name} = {value:.3f}", flush=True)
 
 
-def write_readings(path, readings):
-    lines = [",".join(eucaph_trim.HEADER)]
-    lines += [f"{code},{'' if readings[code] is None else f'{readings[code]:.9e}'}" for code in sorted(readings)]
-    path.write_text("\n".join(lines) + "\n")
-
-
 def main():
     paths = command_bench.input_paths(TrimError)
     run = paths["SIGNOFF_DIR"]
@@ -170,7 +164,7 @@ def main():
                 code = error.end_code if isinstance(error, eucaph_trim.OutOfRange) else None
 
             # the procedure's readings in the tester's log format, which eucaph_trim.py reads back
-            write_readings(run / "trim_readings.csv", readings)
+            (run / "trim_readings.csv").write_text("\n".join(eucaph_trim.log_lines(readings, digits=9)) + "\n")
 
             if 0 in readings:
                 report("offset_raw_na", 1e9 * readings[0])

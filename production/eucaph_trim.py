@@ -211,6 +211,15 @@ def read_log(path):
     return readings
 
 
+def log_lines(readings, digits=6):
+    """Readings in the tester's log format that read_log reads, a missing one left empty."""
+    lines = [",".join(HEADER)]
+    for code in sorted(readings):
+        value = readings[code]
+        lines.append(f"{code},{'' if value is None else f'{value:.{digits}e}'}")
+    return lines
+
+
 def logged(readings):
     def measure(code):
         if code not in readings:
@@ -241,10 +250,7 @@ def main():
         return EXIT_UNMEASURED
     except Refused as refusal:
         print(f"refused: {refusal}")
-        print(",".join(HEADER))
-        for code in sorted(refusal.readings):
-            value = refusal.readings[code]
-            print(f"{code},{'' if value is None else f'{value:.6e}'}")
+        print("\n".join(log_lines(refusal.readings)))
         return EXIT_REFUSED
 
     print(f"code = {result.code}")

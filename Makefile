@@ -2,8 +2,9 @@ CONFIG = signoff/eucaph.toml
 
 .PHONY: tran test signoff pytest pending trimdac offset-budget layout layout-png crossings datasheet
 
-# the section's transient at typical, printing its figures
-tran:
+# the section's transient at typical, printing its figures; every bench that
+# holds the core simulates its extraction, so the layout comes first
+tran: layout
 	signoff sim $(CONFIG) tran --corner tt_1v80_27C
 
 test: pending signoff pytest
@@ -43,7 +44,7 @@ layout-png: layout
 	klayout -zz -rd gds=build/layout/eucaph_core.gds -rd png=doc/layout.png -r layout/layout_png.py
 
 # shortest benches at the crossings of the ranges, outside CI
-crossings:
+crossings: layout
 	python3 benches/crossings.py
 
 JOBS ?= 2

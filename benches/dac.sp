@@ -1,19 +1,20 @@
-eucaph trim dac: iout at every code from -31 to +31, input idle, into a second section
+eucaph trim dac: its output current at every code from -31 to +31, with its own bias
 
-.include circuit/eucaph_core.spice
-.include circuit/eucaph.spice
+.include circuit/eucaph_bias.spice
+.include circuit/eucaph_trimdac.spice
 
 .param c5=0 c4=0 c3=0 c2=0 c1=0 c0=0
 
 vdd vdd 0 {vdd}
-vddl vddl 0 {vdd}
 iib vdd ibias 10u
-iibl vddl ibiasl 10u
+xbias ibias vbp vcn vcp iref vdd 0 eucaph_bias
 
-* source model, input idle
-rsrc iin nsrc 10meg
-csrcb nsrc 0 1
-csrc iin 0 0.2p
+* the core's inputs lie under 100 ohm against the dac's megohms, so each output
+* is held at the input level by a source that reads its current; the trim bench
+* drives the dac through the core
+.param vin={vdd-0.65}
+vn n 0 {vin}
+vp p 0 {vin}
 
 * code pins
 vs5 s5 0 {c5*vdd}
@@ -29,10 +30,7 @@ rt1 s1 t1 1k
 vs0 s0 0 {c0*vdd}
 rt0 s0 t0 1k
 
-xdut iin iout ibias t5 t4 t3 t2 t1 t0 vdd 0 eucaph
-vprobe iout ldin 0
-xload ldin ldout ibiasl 0 0 0 0 0 0 vddl 0 eucaph
-vldout ldout 0 1.0
+xdac n p iref t5 t4 t3 t2 t1 t0 vdd 0 eucaph_trimdac
 
 .control
 set num_threads=1
@@ -61,9 +59,10 @@ while code le 31
   alterparam c0 = $&bit0
   reset
   op
-  * both lines fail on a missing i(vprobe), so solved counts only real values
-  let const.iout[code+31] = i(vprobe)
-  let const.solved = const.solved + length(i(vprobe))
+  * current into n raises iout, into p lowers it; both lines fail on a missing
+  * current, so solved counts only real values
+  let const.iout[code+31] = i(vn) - i(vp)
+  let const.solved = const.solved + length(i(vn))
   setplot const
   let code = code + 1
 end

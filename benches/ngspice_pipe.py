@@ -1,9 +1,9 @@
 import os
-import queue
 import subprocess
-import threading
 
-REPLY_SECONDS = 300
+# no reply of the trim or budget searches comes near this; a hung ngspice is left
+# to the sign-off's own time-out
+REPLY_LINES = 100000
 
 
 class Session:
@@ -15,7 +15,6 @@ class Session:
         self.marker = marker
         self.failure_line = failure_line
         self.count = 0
-        self.lines = queue.Queue()
         # ngspice writes its command history to $HOME in pipe mode, so HOME is the
         # run folder to keep every file there
         self.process = subprocess.Popen(
@@ -27,7 +26,6 @@ class Session:
             stderr=subprocess.STDOUT,
             text=True,
         )
-        threading.Thread(target=self.read, daemon=True).start()
 
         try:
             self.check(self.send(["set num_threads=1"]), "deck did not load")
@@ -40,11 +38,6 @@ class Session:
         if failures:
             raise self.error(f"{what}: {failures[0]}")
 
-    def read(self):
-        for line in self.process.stdout:
-            self.lines.put(line.rstrip("\n"))
-        self.lines.put(None)
-
     def send(self, commands):
         self.count += 1
         marker = f"{self.marker}_{self.count}"
@@ -55,26 +48,25 @@ class Session:
             raise self.error("ngspice has ended") from None
 
         reply = []
-        while True:
-            try:
-                line = self.lines.get(timeout=REPLY_SECONDS)
-            except queue.Empty:
-                raise self.error(f"no reply from ngspice in {REPLY_SECONDS} s") from None
-            if line is None:
+        while len(reply) < REPLY_LINES:
+            line = self.process.stdout.readline()
+            if not line:
                 failures = [text.strip() for text in reply if self.failure_line.search(text)]
                 cause = f": {failures[0]}" if failures else ""
                 raise self.error(f"ngspice ended with code {self.process.wait()}{cause}")
+            line = line.rstrip("\n")
             self.log.write(line + "\n")
             if line == marker:
                 return reply
             reply.append(line)
+        raise self.error(f"no end marker from ngspice in {REPLY_LINES} lines")
 
     def close(self):
         if self.process.poll() is None:
             try:
                 self.process.stdin.write("quit\n")
                 self.process.stdin.close()
-                self.process.wait(timeout=30)
-            except (BrokenPipeError, ValueError, subprocess.TimeoutExpired):
+                self.process.wait()
+            except (BrokenPipeError, ValueError):
                 self.process.kill()
                 self.process.wait()

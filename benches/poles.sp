@@ -30,7 +30,7 @@ set num_threads=1
 op
 ac dec 50 100k 10g
 
-* each stage's phase lag against its low-frequency phase, and the frequency at
+* each stage's phase lag at 37 MHz, the locked corner's target crossover, against its low-frequency phase, and the frequency at
 * which that lag reaches 45 degrees
 let hsense = v(xcore.xinput.d1p)
 let hconvey = v(xcore.xinput.e2p)/v(xcore.xinput.d1p)
@@ -44,13 +44,24 @@ foreach stage sense convey gain follow nout pn
 end
 
 foreach stage sense convey gain follow nout pn
-  meas ac lag40_$stage find lag_$stage at=40e6
+  meas ac lag37_$stage find lag_$stage at=37e6
   meas ac f45_$stage when lag_$stage=45 rise=1
 end
 let follower_gain = mag(hfollow)
 meas ac follower_gain_100k find follower_gain at=100e3
 
 let loop_phase = 180/pi*cph(-i(vbreak))
-meas ac loop_ph40 find loop_phase at=40e6
+meas ac loop_ph37 find loop_phase at=37e6
+let loop_db = db(-i(vbreak))
+meas ac loop_fc when loop_db=0 fall=1
+
+* the positive-feedback loop of the p cell: peaking of the sensing line over its
+* value at 1 MHz, and where that peak lies
+let sense_db = db(hsense)
+meas ac sense_1m find sense_db at=1e6
+meas ac sense_max max sense_db from=1e6 to=10e9
+meas ac sense_peak_hz max_at sense_db from=1e6 to=10e9
+let sense_peak_db = sense_max - sense_1m
+print sense_peak_db
 .endc
 .end

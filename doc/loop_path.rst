@@ -172,3 +172,167 @@ because the sensing line and the conveying mirror both peak by about 3 dB
 between 80 and 130 MHz. The offset budget bench gives 672 nA (linear), with
 the terms listed in the README. The gain-bandwidth and gain-margin rows stay
 open (Design failures).
+
+Second revision: plan before sizing
+-----------------------------------
+
+The drawn core's loop crosses at 15 to 18 MHz. The plan asks for 37 MHz at ff
+85 C with low R and C, 58 degrees and 10 dB at every corner and at the ss
+low-C crossing, 76 dB of gain at ss, and an input resistance of 30 to 70 Ohm
+at every corner and at both supply ends. The tables below were written before
+any device was resized. The "now" figures come from the poles bench on the
+schematic of commit 2de0b0c (``signoff sim signoff/eucaph.toml poles
+--schematic``), which now prints each stage's lag at 37 MHz and the peaking of
+v(d1p) over its value at 1 MHz.
+
+.. list-table:: Loop path at 37 MHz
+   :header-rows: 1
+
+   * - node (stage)
+     - lag now, ss / ff
+     - budget
+     - change
+     - gain at ss -40 C 1.71 V
+     - current a cell or half, now / planned
+   * - p, M1's drain and the sensing line d1p (sense)
+     - 16.7 / 21.1 deg; v(d1p) peaks 1.9 / 2.7 dB at 105 / 91 MHz
+     - 8 deg, peaking under 1 dB, pole pair above 250 MHz
+     - the sensing node becomes a low-impedance node (below), the level
+       shift that drives M1's gate gets more current, copies at higher
+       overdrive and lower DC current
+     - none: the gain nodes see the copies through their cascodes
+     - 50 uA M1, 18 uA diode, 11 uA level shift / 50, 30, 25
+   * - conveying mirror e2p (convey)
+     - 10.0 / 5.4 deg
+     - 6 deg
+     - diode and copy at twice the overdrive, cascode gate from a replica of
+       the mirror so that the gain-node cascode keeps its drain voltage;
+       longer cascode at the gain node
+     - -0.5 dB for the overdrive, +0.7 dB from the longer cascode
+     - 18 uA / 18 uA
+   * - gain node gn with Cc and Rc (gain)
+     - -18.8 / -0.5 deg (lead of Rc's zero)
+     - 5 deg
+     - Cc about halved (2.45 to about 1.2 pF), Rc sized at ss with high R
+       so that gm_eff Rc stays under 0.25
+     - none
+     - -
+   * - follower sn (follow)
+     - 8.4 / 10.3 deg
+     - 5 deg
+     - current raised, width scaled with it so that gn keeps its level
+     - -0.3 dB (follower output conductance on gn is negligible; the
+       width scaling keeps the cascodes' room)
+     - 33 uA sink / 50 uA
+   * - outn, both branches, with the PMOS line pn (nout)
+     - 11.0 / 12.3 deg; pn 17.4 / 25.5 deg
+     - 6 deg
+     - PMOS line pn at a higher current density (shorter, narrower mirror
+       with more current in the flipped follower)
+     - none
+     - 15 uA quiescent, 21 uA in mdn / 15 uA, 30 uA
+   * - whole loop
+     - crossover 21.2 / 18.4 MHz, phase at 37 MHz -115 / -137 deg
+     - 30 deg at 37 MHz
+     -
+     - 75.3 dB drawn today; target 76 dB
+     -
+
+Power at tt 1.8 V is 0.909 mW today (startup bench, sign-off run on b38e24d);
+the target is 1.25 mW, so about 190 uA may be added: about 40 uA for both
+cells' sensing and level shift, 34 uA for the followers, 30 uA for the PMOS
+lines, the rest held back. The offset terms at tt (offset budget bench,
+schematic of 6da16d7) are 286 and 287 nA for the cells, 362 nA for the
+conveying mirrors, 321 and 319 nA for outn and outc and 72 nA for the CMFB.
+Copies at lower DC current and shorter length keep their error (the rule of
+the first revision: at a fixed current the error does not depend on the
+overdrive), so the target raw sigma of 0.65 uA allows each term to rise by
+no more than a few percent.
+
+Input cell budget
+~~~~~~~~~~~~~~~~~
+
+Rin = (1 - k + gds1 Zd)/(gm1 + gds1), with k = A_ls a i(m1)/i(m3) for m3 at
+M1's current density. Measured on the schematic of 2de0b0c (rin bench with an
+operating-point print, p cell):
+
+.. list-table:: What carries the supply dependence today
+   :header-rows: 1
+
+   * - corner and supply
+     - v(p), v(d1p)
+     - gds1 / gm of the diode (gds1 Zd)
+     - i(m1)/i(m3)
+     - Rin at p
+   * - tt 27 C, 1.71 / 1.89 V
+     - 1.073 / 1.242 V, 0.766 / 0.769 V
+     - 0.238 / 0.176
+     - 5.37 / 5.31
+     - 87.2 / 0.9 Ohm
+   * - ss -40 C, 1.71 / 1.89 V
+     - 1.038 / 1.206 V, 0.812 / 0.814 V
+     - 0.309 / 0.195
+     - 5.64 / 5.56
+     - 66.8 / -68.5 Ohm
+   * - ff 85 C, 1.71 / 1.89 V
+     - 1.099 / 1.269 V, 0.726 / 0.728 V
+     - 0.204 / 0.163
+     - 5.18 / 5.13
+     - 130.2 / 64.5 Ohm
+
+The input level follows vdd one for one (it is vdd less m3's and the level
+shift's drops plus M1's), while M1's drain sits on the sensing diode, so M1's
+drain-source voltage grows by the whole supply step and gds1 Zd falls by 0.04
+to 0.11. That term, not k, carries the supply dependence (k moves by about
+1 %, in the other direction). A vss-referenced input level does not fit: with
+m3's source on a rail instead of vdd, the rail needs about V_IN plus the
+level shift's drop (1.6 V) and leaves no room at 1.71 V. The plan therefore
+takes Zd away instead:
+
+- M1's drain goes into the source of a flipped voltage follower: a follower
+  nfet_01v8 with a fixed gate, fed from above by a static source, and a shunt
+  nfet_01v8 whose gate (the new sensing line) carries M1's whole signal. Zd
+  falls to about 1/(gm_f gm_s r_o), so gds1 Zd is under 0.005 at every
+  corner and supply, and M1's drain sits at a fixed voltage (the follower's
+  gate less its Vgs), chosen about 0.4 V, which also lowers gds1.
+- The static sink at M1's drain, the follower's feed and the static share in
+  m3 are units of M1's own pfet_01v8 source on vbp, folded through
+  nfet_01v8 units where a sink is needed, so i(m1)/i(m3) is a ratio of
+  currents from one source.
+- The feedback copy's drain voltage (g3p, which follows vdd) differs from the
+  sensing device's; its length is raised or it is cascoded so that a moves by
+  under 0.3 % over the supply range.
+
+.. list-table:: k budget
+   :header-rows: 1
+
+   * - term
+     - nominal
+     - spread over 30 seeds (sigma)
+     - drift over corners and supply
+   * - A_ls, level-shift follower in its own well
+     - 0.99
+     - under 0.1 %
+     - under 0.3 %
+   * - a, feedback copy over the sensing device
+     - set by the unit ratio
+     - 0.7 % (nfet_01v8 units, area chosen for it)
+     - under 0.3 % (copy's drain voltage)
+   * - i(m1)/i(m3), from units of one source
+     - set by the unit ratio
+     - 0.6 %
+     - under 0.3 %
+   * - m3-to-M1 density ratio (gm per current)
+     - 1 at equal density
+     - 0.3 %
+     - under 0.5 % (both pfet_01v8_lvt)
+   * - k, root-sum-square
+     - 0.925
+     - 1.0 %
+     - under 0.7 %
+
+With 1/gm1 near 500 Ohm at ss -40 C and 760 Ohm at ff 85 C (50 uA in M1),
+1 - k = 0.075 gives a nominal 37 Ohm at ss, about 49 at tt and 57 at ff, the
+same at both supply ends to within 0.01 of 1 - k (5 to 8 Ohm). sigma(k) of 1 %
+gives sigma(Rin) of 5 to 7.6 Ohm, so 30 seeds lie within about 2.5 sigma:
+25 to 50 Ohm at ss and 38 to 76 Ohm at ff, inside 12 to 95.

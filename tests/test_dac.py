@@ -7,29 +7,41 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "dac.sp"
-STANDIN = ROOT / "tests" / "cases" / "eucaph_standin.spice"
-INCLUDES = (".include circuit/eucaph_core.spice", ".include circuit/eucaph.spice")
+INCLUDES = (".include circuit/eucaph_bias.spice", ".include circuit/eucaph_trimdac.spice")
 FIGURE_LINE = re.compile(r"^(\w+) = (\S+)$")
 NAMES = {"min_step_na", "lsb_na", "range_pos_na", "range_neg_na"}
 
+# behavioural stand-ins for the bias and the dac, not product; the dac's current
+# goes into n for a positive code and into p for a negative one
 PINS = """\
-.subckt eucaph iin iout ibias trim5 trim4 trim3 trim2 trim1 trim0 vdd vss
-rin iin vss 50k
-rbias ibias vss 100k
+.param offset=0 lsb_up=55n lsb_down=55n
+.subckt eucaph_bias vbn vbp vcn vcp iref vdd vss
+rbias vbn vss 100k
+rref iref vss 1meg
+.ends
+.subckt eucaph_trimdac outn outp iref trim5 trim4 trim3 trim2 trim1 trim0 vdd vss
 bmagnitude magnitude vss v=16*u(v(trim4,vss)-v(vdd,vss)/2) + 8*u(v(trim3,vss)-v(vdd,vss)/2)
 + + 4*u(v(trim2,vss)-v(vdd,vss)/2) + 2*u(v(trim1,vss)-v(vdd,vss)/2) + u(v(trim0,vss)-v(vdd,vss)/2)
 bcode code vss v=v(magnitude,vss)*(1-2*u(v(trim5,vss)-v(vdd,vss)/2))
 """
 
-# iout dips by a set current at one code
+LINEAR = PINS + """\
+bn vss outn i=offset + (v(code,vss) > 0 ? v(code,vss)*lsb_up : 0)
+bp vss outp i=(v(code,vss) < 0 ? -v(code,vss)*lsb_down : 0)
+.ends
+"""
+
+# the current dips by a set amount at one code
 GLITCH = PINS + """\
-bout vss iout i=55n*v(code,vss) - (abs(v(code,vss)-glitch_code) < 0.5 ? glitch : 0)
+bn vss outn i=55n*v(code,vss) - (abs(v(code,vss)-glitch_code) < 0.5 ? glitch : 0)
+rp outp vss 1meg
 .ends
 """
 
 # no operating point at code 5
 STUCK = PINS + """\
-bout vss iout i=55n*v(code,vss)
+bn vss outn i=55n*v(code,vss)
+rp outp vss 1meg
 bstuck stuck vss i=(abs(v(code,vss)-5) < 0.5) ? sqrt(v(stuck,vss)-5) : 0
 rstuck stuck vss 1k
 .ends
@@ -64,8 +76,7 @@ def figures(output):
 
 
 def run_standin(folder, **parameters):
-    lines = [f".include {STANDIN}"] + [f".param {name}={value}" for name, value in parameters.items()]
-    result, output = run_deck(folder, lines)
+    result, output = run_subcircuit(folder, LINEAR, **parameters)
     assert result.returncode == 0, output
     assert "error" not in output.lower(), output
     values = figures(output)
@@ -131,7 +142,7 @@ def test_failed_operating_point(tmp_path):
     assert "Transient op" not in output
 
 
-def test_missing_macro(tmp_path):
-    result, output = run_subcircuit(tmp_path, "* no eucaph here\n")
+def test_missing_dac(tmp_path):
+    result, output = run_subcircuit(tmp_path, "* no trim dac here\n")
     assert figures(output) == {}
     assert "error" in output.lower()

@@ -13,16 +13,47 @@ drawn; the benches hold them as schematics.
 Floor plan
 ----------
 
-The devices stand in nine rows, from the bottom: the output cascode gate
+The devices stand in ten rows, from the bottom: the output cascode gate
 resistor, the sources, the followers and output nmos copies, the pmos loop of
-the output stage, the output cascodes, the input pair row (m1 and m3), the
-conveying mirrors, the static sinks and the diode row (sensing diodes, copies,
-level shifts, Rc and the CMFB loads). Each row has one metal2 track per net
-above it, and every net that leaves a row runs on its own metal3 trunk at the
-right-hand side. The two MIM capacitors stand in a column of their own beside
-the trunks, with both plates brought out on metal4. Every port and the nets
-gp, gn, sp and sn are labelled on their metal3 trunks in the top cell. The
-cell measures 247.2 um by 204.1 um (``make layout`` at commit 6da16d7).
+the output stage with its sinks, the output cascodes, m3 and the CMFB tails,
+the sensing row, the conveying mirrors with their nfet cascodes, the static
+sinks and the diode row (gain-node cascodes, level shifts, Rc and the CMFB
+loads). Each row has one metal2 track per net above it, and every net that
+leaves a row runs on its own metal3 trunk at the right-hand side. The units of
+a row stand with their tops in line, so the straps up to the tracks are short.
+The two MIM capacitors stand in a column of their own beside the trunks, with
+both plates brought out on metal4. Every port and the nets gp, gn, sp and sn
+are labelled on their metal3 trunks in the top cell. The cell measures
+225.0 um by 218.1 um.
+
+Loop lines
+----------
+
+The sensing lines (d1p, d1n), the conveying mirror's gate lines (e2p, e2n) and
+the output stage's pmos gate lines (pn, pp) never leave their row. The sensing
+row holds m1, the static sinks, the sensing diodes, the conveying copies and
+the feedback copies, the conveying row holds the mirror with its lvt and nfet
+cascodes, and the loop row holds mdn, mdp, the copies, mgn, mgp, msn and msp.
+Each of these lines takes its row's lowest track with a free track above it,
+and no trunk. A device added on one of them must be given the same row in the
+table, or the script stops with an error that names the line.
+
+On the C-only extraction each line carries the following capacitance, summed
+over every extracted capacitor on the net (coupling counted in full). About
+25 fF of each sensing line and 20 to 28 fF of each pmos gate line is the
+metal of the device generators themselves (m1's stripes, the copies' gates).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Line
+     - Wiring (fF)
+   * - d1p, d1n
+     - 48.4, 52.4
+   * - e2p, e2n
+     - 20.3, 23.0
+   * - pn, pp
+     - 42.4, 33.6
 
 Matching
 --------

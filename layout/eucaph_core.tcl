@@ -30,42 +30,46 @@ set devices [table {
     {input/xmsn    pfet  100    4     4   sources  {13 14}         {inn vbp vdd vdd}}
     {input/ds      pfet  25     4     2   sources  {11 16}         {vdd vdd vdd vdd}}
 
-    # m1 of the p cell against the n cell, each in the well of its own source
-    {input/xm1p    plvt  86     0.5   16  pair     {2 5}           {d1p g1p inp inp}}
-    {input/xm1n    plvt  86     0.5   16  pair     {3 4}           {d1n g1n inn inn}}
-    {input/dm1     plvt  10.75  0.5   2   pair     {1 6}           {inp inp inp inp}}
+    # sensing lines: m1, the static sinks, the sensing diodes, their conveying
+    # copies and the feedback copies of both cells stand in this row alone, so
+    # d1p and d1n need no trunk. the diodes and copies are 1.5 um units so that
+    # the feedback ratio of 1/4 holds at every corner.
+    {input/xm1p    plvt  86     0.5   16  sense    {2 5}           {d1p g1p inp inp}}
+    {input/xm1n    plvt  86     0.5   16  sense    {3 4}           {d1n g1n inn inn}}
+    {input/dm1     plvt  10.75  0.5   2   sense    {1 6}           {inp inp inp inp}}
+    {input/xmzp    nfet  30     4     2   sense    {8 11}          {d1p vbn vss vss}}
+    {input/xmzn    nfet  30     4     2   sense    {9 10}          {d1n vbn vss vss}}
+    {input/dz      nfet  15     4     2   sense    {7 12}          {vss vss vss vss}}
+    {input/xmdp    nfet  6      1.5   4   sense    {14 17}         {d1p d1p vss vss}}
+    {input/xmdn    nfet  6      1.5   4   sense    {15 16}         {d1n d1n vss vss}}
+    {input/xmc1p   nfet  6      1.5   4   sense    {18 21}         {c1p d1p vss vss}}
+    {input/xmc1n   nfet  6      1.5   4   sense    {19 20}         {c1n d1n vss vss}}
+    {input/xmc2p   nfet  6      1.5   4   sense    {22 25}         {c2p d1p vss vss}}
+    {input/xmc2n   nfet  6      1.5   4   sense    {23 24}         {c2n d1n vss vss}}
+    {input/xmfp    nfet  1.5    1.5   1   sense    {26}            {g3p d1p vss vss}}
+    {input/xmfn    nfet  1.5    1.5   1   sense    {27}            {g3n d1n vss vss}}
+    {input/dd      nfet  3      1.5   2   sense    {13 28}         {vss vss vss vss}}
+
     # m3, p cell against n cell
     {input/xm3p    plvt  23     0.5   4   pair     {8 11}          {g3p g3p vdd vdd}}
     {input/xm3n    plvt  23     0.5   4   pair     {9 10}          {g3n g3n vdd vdd}}
     {input/dm3     plvt  11.5   0.5   2   pair     {7 12}          {vdd vdd vdd vdd}}
 
-    # pmos mirrors of the conveying copies, both cells about one centre
-    {input/xmedp   pfet  24     1     2   convey   {2 9}           {u2p e2p vdd vdd}}
-    {input/xmpcp   pfet  24     1     2   convey   {3 8}           {f2p e2p vdd vdd}}
-    {input/xmedn   pfet  24     1     2   convey   {4 7}           {u2n e2n vdd vdd}}
-    {input/xmpcn   pfet  24     1     2   convey   {5 6}           {f2n e2n vdd vdd}}
-    {input/de      pfet  24     1     2   convey   {1 10}          {vdd vdd vdd vdd}}
-    {input/xmhdp   plvt  48     1.5   4   convey   {11}            {e2p vcp u2p vdd}}
-    {input/xmkcp   plvt  48     1.5   4   convey   {12}            {gn vcp f2p vdd}}
-    {input/xmhdn   plvt  48     1.5   4   convey   {13}            {e2n vcp u2n vdd}}
-    {input/xmkcn   plvt  48     1.5   4   convey   {14}            {gp vcp f2n vdd}}
+    # conveying mirrors with their nfet cascodes, both cells about one centre,
+    # all on the e2 lines in this row alone
+    {input/xmk2p   nfet  8      1     1   convey   {1}             {e2p vcn c2p vss}}
+    {input/xmk2n   nfet  8      1     1   convey   {2}             {e2n vcn c2n vss}}
+    {input/xmhdp   plvt  48     1.5   4   convey   {3}             {e2p vcp u2p vdd}}
+    {input/xmedp   pfet  24     1     2   convey   {5 12}          {u2p e2p vdd vdd}}
+    {input/xmpcp   pfet  24     1     2   convey   {6 11}          {f2p e2p vdd vdd}}
+    {input/xmedn   pfet  24     1     2   convey   {7 10}          {u2n e2n vdd vdd}}
+    {input/xmpcn   pfet  24     1     2   convey   {8 9}           {f2n e2n vdd vdd}}
+    {input/de      pfet  24     1     2   convey   {4 13}          {vdd vdd vdd vdd}}
+    {input/xmhdn   plvt  48     1.5   4   convey   {14}            {e2n vcp u2n vdd}}
+    {input/xmkcp   plvt  48     1.5   4   convey   {15}            {gn vcp f2p vdd}}
+    {input/xmkcn   plvt  48     1.5   4   convey   {16}            {gp vcp f2n vdd}}
 
-    # sensing diodes, conveying copies and feedback copies, p cell against n cell,
-    # all of 1.5 um units so that the feedback ratio of 1/4 holds at every corner
-    {input/xmdp    nfet  6      1.5   4   diodes   {2 5}           {d1p d1p vss vss}}
-    {input/xmdn    nfet  6      1.5   4   diodes   {3 4}           {d1n d1n vss vss}}
-    {input/xmc1p   nfet  6      1.5   4   diodes   {6 9}           {c1p d1p vss vss}}
-    {input/xmc1n   nfet  6      1.5   4   diodes   {7 8}           {c1n d1n vss vss}}
-    {input/xmc2p   nfet  6      1.5   4   diodes   {10 13}         {c2p d1p vss vss}}
-    {input/xmc2n   nfet  6      1.5   4   diodes   {11 12}         {c2n d1n vss vss}}
-    {input/xmfp    nfet  1.5    1.5   1   diodes   {14}            {g3p d1p vss vss}}
-    {input/xmfn    nfet  1.5    1.5   1   diodes   {15}            {g3n d1n vss vss}}
-    {input/dd      nfet  3      1.5   2   diodes   {1 18}          {vss vss vss vss}}
-
-    # static sinks, k-setting xmb and level-shift sinks, p cell against n cell
-    {input/xmzp    nfet  30     4     2   sinks    {2 5}           {d1p vbn vss vss}}
-    {input/xmzn    nfet  30     4     2   sinks    {3 4}           {d1n vbn vss vss}}
-    {input/dz      nfet  15     4     2   sinks    {1 6}           {vss vss vss vss}}
+    # k-setting xmb and level-shift sinks, p cell against n cell
     {input/xmbp    nfet  4.86   4     2   sinks    {8 11}          {g3p vbn vss vss}}
     {input/xmbn    nfet  4.86   4     2   sinks    {9 10}          {g3n vbn vss vss}}
     {input/db      nfet  4.86   4     2   sinks    {7 12}          {vss vss vss vss}}
@@ -73,11 +77,9 @@ set devices [table {
     {input/xmcn    nfet  11.2   4     2   sinks    {15 16}         {g1n vbn vss vss}}
     {input/dc      nfet  11.2   4     2   sinks    {13 18}         {vss vss vss vss}}
 
-    # gain-node and mirror cascodes
+    # gain-node cascodes
     {input/xmk1p   nfet  8      1     1   diodes   {31}            {gp vcn c1p vss}}
     {input/xmk1n   nfet  8      1     1   diodes   {32}            {gn vcn c1n vss}}
-    {input/xmk2p   nfet  8      1     1   diodes   {33}            {e2p vcn c2p vss}}
-    {input/xmk2n   nfet  8      1     1   diodes   {34}            {e2n vcn c2n vss}}
     # level shifts, p cell against n cell, each in an isolated p-well on its source
     {input/xmlp    nfet  11.2   2     2   diodes   {47 50}         {vdd g3p g1p g1p}}
     {input/xmln    nfet  11.2   2     2   diodes   {48 49}         {vdd g3n g1n g1n}}
@@ -88,19 +90,22 @@ set devices [table {
     {input/xccp    mim   35     35    1   caps     {1}             {gp_rc vss}}
     {input/xccn    mim   35     35    1   caps     {2}             {gn_rc vss}}
 
-    # outn half against outp half
-    {output/xmdn   pfet  80     0.7   16  loop     {2 5}           {hn pn vdd vdd}}
-    {output/xmdp   pfet  80     0.7   16  loop     {3 4}           {hp pp vdd vdd}}
-    {output/dd     pfet  10     0.7   2   loop     {1 6}           {vdd vdd vdd vdd}}
+    # output pmos lines: every device on pn or pp stands in this row, so they
+    # need no trunk. outn half against outp half
+    {output/xmpp   pfet  60     0.7   12  loop     {1}             {qp pp vdd vdd}}
+    {output/xmdn   pfet  80     0.7   16  loop     {4 5}           {hn pn vdd vdd}}
+    {output/xmdp   pfet  80     0.7   16  loop     {3 6}           {hp pp vdd vdd}}
+    {output/dd     pfet  10     0.7   2   loop     {2 7}           {vdd vdd vdd vdd}}
+    {output/xmgp   pfet  5      0.5   1   loop     {8}             {pp vcpo hp vdd}}
+    {output/xmgn   pfet  5      0.5   1   loop     {9}             {pn vcpo hn vdd}}
+    {output/xmsp   nfet  5      4     1   loop     {10}            {pp vbn vss vss}}
+    {output/xmsn   nfet  5      4     1   loop     {11}            {pn vbn vss vss}}
     # outn and outc copies, pmos side
-    {output/xmpn   pfet  60     0.7   12  loop     {8 11}          {qn pn vdd vdd}}
-    {output/xmpc   pfet  60     0.7   12  loop     {9 10}          {qc pn vdd vdd}}
-    {output/dp     pfet  10     0.7   2   loop     {7 12}          {vdd vdd vdd vdd}}
-    {output/xmpp   pfet  60     0.7   12  loop     {13}            {qp pp vdd vdd}}
-    {output/xmgn   pfet  5      0.5   1   loop     {14}            {pn vcpo hn vdd}}
-    {output/xmgp   pfet  5      0.5   1   loop     {15}            {pp vcpo hp vdd}}
-    {output/xmsk   pfet  10     4     2   loop     {16}            {vk vbp vdd vdd}}
-    {output/xmrc   pfet  20     0.75  4   loop     {17}            {vcpo vcpo rtop vdd}}
+    {output/xmpn   pfet  60     0.7   12  loop     {13 16}         {qn pn vdd vdd}}
+    {output/xmpc   pfet  60     0.7   12  loop     {14 15}         {qc pn vdd vdd}}
+    {output/dp     pfet  10     0.7   2   loop     {12 17}         {vdd vdd vdd vdd}}
+    {output/xmsk   pfet  10     4     2   loop     {18}            {vk vbp vdd vdd}}
+    {output/xmrc   pfet  20     0.75  4   loop     {19}            {vcpo vcpo rtop vdd}}
 
     {output/xmkn   pfet  60     0.75  12  cascode  {1}             {outn vcpo qn vdd}}
     {output/xmkc   pfet  60     0.75  12  cascode  {2}             {outc vcpo qc vdd}}
@@ -129,8 +134,6 @@ set devices [table {
 
     {output/xmtn   nfet  40     4     4   sources  {1}             {sn vbn vss vss}}
     {output/xmtp   nfet  40     4     4   sources  {2}             {sp vbn vss vss}}
-    {output/xmsn   nfet  5      4     1   sources  {3}             {pn vbn vss vss}}
-    {output/xmsp   nfet  5      4     1   sources  {4}             {pp vbn vss vss}}
     {output/xmsc   nfet  5      4     1   sources  {5}             {vcpo vbn vss vss}}
     {output/xmtxn  nfet  33     4     3   sources  {6}             {xn vbn vss vss}}
     {output/xmtxp  nfet  33     4     3   sources  {7}             {xp vbn vss vss}}
@@ -166,7 +169,11 @@ set devices [table {
 }]
 
 # rows from the bottom up; the MIM capacitors stand in a column of their own
-set rows {rc sources follow loop cascode pair convey sinks diodes}
+set rows {rc sources follow loop cascode pair sense convey sinks diodes}
+
+# loop lines: every device on one stands in one row, and the line takes that
+# row's lowest tracks, each with a free track above it, and no trunk
+set lines {d1p d1n e2p e2n pn pp}
 
 # ports and probed nets, labelled on metal
 set labels {inp inn outp outn outc vbp vbn vcn vcp vdd vss cmd cmg gp gn sp sn}
@@ -430,6 +437,16 @@ proc tap_strip {body x1 x2 y ptype} {
 # one row with its base at y; returns its top and its right end
 proc draw_row {units y} {
     global geometry tap_height tap_to_diff iso_margin group_gap
+
+    # units stand with their tops in line, so that every strap up to the
+    # tracks is short whatever the unit's height
+    set height 0
+    foreach unit $units {
+        lassign $unit slot name type w l nf
+        set g $geometry([unit_cell $type $w $l $nf])
+        set height [expr {max($height, [lindex [dict get $g box] 3] - [dict get $g base])}]
+    }
+
     set x 0
     set previous {}
     set placed {}
@@ -444,7 +461,7 @@ proc draw_row {units y} {
             set x [expr {$group_gap + 2.43 * [string match iso:* [well_of $unit]]}]
         }
         set ox [snap5 [expr {$x - $bx1}]]
-        set oy [snap5 [expr {$y + $tap_height + $tap_to_diff - [dict get $g base]}]]
+        set oy [snap5 [expr {$y + $tap_height + $tap_to_diff + $height - $by2}]]
         place $cellname $ox $oy
         lappend placed [list $unit $cellname $ox $oy]
         set x [expr {$x + $bx2 - $bx1}]
@@ -486,14 +503,19 @@ proc draw_row {units y} {
         set x1 [expr {[lindex $first 2] + $fx1}]
         set x2 [expr {[lindex $last 2] + $lx2}]
         if {$key eq "res" || $key eq "mim"} continue
+        set bottom 1e9
+        foreach item $items {
+            set bottom [expr {min($bottom, [lindex $item 3] + [dict get $geometry([lindex $item 1]) base])}]
+        }
+        set tap_y [expr {$bottom - $tap_to_diff - $tap_height}]
         set body [lindex [lindex $first 0] 6 3]
         set ptype [expr {![string match n:* $key]}]
-        tap_strip $body [expr {$x1 - 0.9}] [expr {$x2 + 0.3}] $y $ptype
+        tap_strip $body [expr {$x1 - 0.9}] [expr {$x2 + 0.3}] $tap_y $ptype
         if {$tall} {
             tap_strip $body [expr {$x1 - 0.9}] [expr {$x2 + 0.3}] [expr {$top_y - $tap_height}] $ptype
         }
         if {!$ptype} {
-            rect nwell [expr {$x1 - 1.2}] [expr {$y - 0.3}] [expr {$x2 + 0.6}] [expr {$top_y + 0.3}]
+            rect nwell [expr {$x1 - 1.2}] [expr {$tap_y - 0.3}] [expr {$x2 + 0.6}] [expr {$top_y + 0.3}]
         }
     }
 
@@ -600,8 +622,11 @@ proc draw_row {units y} {
 
 # tracks over a row: one per net, each terminal strapped up to its own
 proc draw_channel {y} {
-    global terminals track_pitch
+    global terminals track_pitch lines
     set nets {}
+    foreach net $lines {
+        if {[lsearch -exact -index 0 $terminals $net] >= 0} { lappend nets $net }
+    }
     foreach terminal $terminals {
         set net [lindex $terminal 0]
         if {[lsearch -exact $nets $net] < 0} { lappend nets $net }
@@ -610,7 +635,7 @@ proc draw_channel {y} {
     set k 0
     foreach net $nets {
         dict set tracks $net [expr {$y + 0.4 + $k * $track_pitch}]
-        incr k
+        incr k [expr {$net in $lines ? 2 : 1}]
     }
     foreach terminal $terminals {
         lassign $terminal net x y0 width
@@ -698,6 +723,7 @@ set trunk_x [expr {$right + 3.0}]
 set trunks [dict create]
 dict for {net count} $uses {
     if {$count > 1 || [lsearch -exact $labels $net] >= 0} {
+        if {$net in $lines} { error "loop line $net leaves its row" }
         set width [expr {$net in {vdd vss} ? $rail_width : $trunk_width}]
         dict set trunks $net [list [expr {$trunk_x + $width / 2}] $width]
         set trunk_x [expr {$trunk_x + $width + $trunk_pitch - $trunk_width}]

@@ -45,7 +45,7 @@ layout-png: layout
 
 # shortest benches at the crossings of the ranges, outside CI
 crossings: layout
-	python3 benches/crossings.py
+	python3 benches/crossings.py -j $(JOBS)
 
 JOBS ?= 2
 

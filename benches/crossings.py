@@ -2,10 +2,12 @@
 """Run the shortest benches once at the crossings of the specification's ranges,
 outside CI: slow and cold at high supply, fast and hot at low supply, and each
 process corner with the other passive corner. Prints a markdown table."""
+import argparse
 import re
 import subprocess
 import sys
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -67,28 +69,32 @@ def configuration():
     return path
 
 
+def run_one(path, bench, corner):
+    run = subprocess.run(["signoff", "sim", str(path), bench, "--corner", corner["name"], "--samples", "0", "-j", "1",
+                          "--out", str(OUT / "runs" / f"{bench}_{corner['name']}")],
+                         cwd=ROOT, capture_output=True, text=True)
+    line = next((l for l in run.stdout.splitlines() if l.startswith(f"{bench} {corner['name']}:")), None)
+    if run.returncode or line is None:
+        said = (run.stdout + run.stderr).strip().splitlines()
+        return (bench, corner["name"], "run failed: " + (said[-1] if said else f"exit {run.returncode}, no output")), True
+    values = dict(re.findall(r"(\w+)=(\S+?)(?:,|$)", line.split(":", 1)[1]))
+    shown = ", ".join(f"{name} {values.get(name, 'absent')}" for name in FIGURES[bench])
+    return (bench, corner["name"], shown), False
+
+
 def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("-j", "--jobs", type=int, default=1, help="runs at once, one ngspice thread each")
+    jobs = parser.parse_args().jobs
     path = configuration().relative_to(ROOT)
-    rows = []
-    failed = False
-    for bench in BENCHES:
-        for corner in CORNERS:
-            run = subprocess.run(["signoff", "sim", str(path), bench, "--corner", corner["name"], "--samples", "0"],
-                                 cwd=ROOT, capture_output=True, text=True)
-            line = next((l for l in run.stdout.splitlines() if l.startswith(f"{bench} {corner['name']}:")), None)
-            if run.returncode or line is None:
-                failed = True
-                said = (run.stdout + run.stderr).strip().splitlines()
-                rows.append((bench, corner["name"], "run failed: " + (said[-1] if said else f"exit {run.returncode}, no output")))
-                continue
-            values = dict(re.findall(r"(\w+)=(\S+?)(?:,|$)", line.split(":", 1)[1]))
-            shown = ", ".join(f"{name} {values.get(name, 'absent')}" for name in FIGURES[bench])
-            rows.append((bench, corner["name"], shown))
+    cases = [(bench, corner) for bench in BENCHES for corner in CORNERS]
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        results = list(pool.map(lambda case: run_one(path, *case), cases))
     print("| bench | crossing | figures |")
     print("|---|---|---|")
-    for row in rows:
+    for row, _ in results:
         print("| " + " | ".join(row) + " |")
-    return 1 if failed else 0
+    return 1 if any(failed for _, failed in results) else 0
 
 
 if __name__ == "__main__":

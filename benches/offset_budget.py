@@ -40,7 +40,7 @@ BLOCKS = (
     "op termination",
 )
 WHOLE_CELLS = {"eucaph_cmfb": "cmfb", "eucaph_bias": "bias", "eucaph_trimdac": "dac", "eucaph": "op termination"}
-CONVEYING = re.compile(r"^xm(c1|k1|c2|k2|ed|hd|pc|kc)[pn]$")
+CONVEYING = re.compile(r"^xm(c1|k1|c2|k2|ed|hd|pc|kc)[pn]$|xm(se[pn]|q[sd])$")
 OUTPUT_REFERENCE = {"xmsk", "xmb", "xma", "xmsc", "xmrc"}
 OUTPUT_HALVES = {"n": "outn half", "c": "outc copy", "p": "outp half"}
 

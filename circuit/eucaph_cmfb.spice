@@ -36,9 +36,10 @@ xmkp gp vcn rp vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.
 xmqn rn cmg vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xmkn gn vcn rn vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 mult=2
 * half of the cmg diode's current, 5 uA each at balance
-xmsp hp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=2 mult=2
-xmhp gp vcp hp vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=3 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xmsn hn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=2 mult=2
-xmhn gn vcp hn vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=3 ad=6.96 as=6.96 pd=48.58 ps=48.58
-* static 5 uA that the correction works against; long cascodes for the gain nodes
+xmsp hp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=4 ad=2.03 as=2.03 pd=14.58 ps=14.58 m=4 mult=4
+xmhp gp vcp hp vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=3 ad=6.96 as=6.96 pd=48.58 ps=48.58 m=2 mult=2
+xmsn hn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=4 ad=2.03 as=2.03 pd=14.58 ps=14.58 m=4 mult=4
+xmhn gn vcp hn vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=3 ad=6.96 as=6.96 pd=48.58 ps=48.58 m=2 mult=2
+* static 14 uA, the correction's 5 uA plus the conveying mirrors' static share;
+* two lvt fingers keep the static source 60 mV out of triode at ss -40 C
 .ends eucaph_cmfb

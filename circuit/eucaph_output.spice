@@ -23,11 +23,12 @@ xrc vdd rtop vss sky130_fd_pr__res_high_po w=1 l=128
 * between mirror and cascode at each corner
 
 * outn half, driven from gn
-xmfn vdd gn sn vss sky130_fd_pr__nfet_01v8_lvt w=11.25 l=0.5 ad=3.2625 as=3.2625 pd=23.08 ps=23.08 m=16 mult=16
+xmfn vdd gn sn vss sky130_fd_pr__nfet_01v8_lvt w=11.25 l=0.5 ad=3.2625 as=3.2625 pd=23.08 ps=23.08 m=24 mult=24
 * follower keeps the gain node free of the loop current; wide, so that gn sits about
 * 30 mV lower, which the gain node's own devices need at ss -40 C
-xmtn sn vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=4 mult=4
-* sn drives only the gates of mon, moc and the cmfb pair, so its follower gain is 0.86
+xmtn sn vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=6 mult=6
+* sn drives only the gates of mon, moc and the cmfb pair, so its follower gain is 0.86;
+* 60 uA with the width scaled with it keeps gn's level and moves sn's pole up
 xmfxn vdd gn xn vss sky130_fd_pr__nfet_01v8_lvt w=5.625 l=0.5 ad=1.63125 as=1.63125 pd=11.83 ps=11.83 m=32 mult=32
 xmtxn xn vbn vss vss sky130_fd_pr__nfet_01v8 w=11 l=4 ad=3.19 as=3.19 pd=22.58 ps=22.58 m=3 mult=3
 * mxn has a follower of its own; when it shared sn, its source took half of the
@@ -60,8 +61,8 @@ xmpc qc pn vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.7 ad=1.45 as=1.45 pd=10.58 ps
 xmkc outc vcpo qc vdd sky130_fd_pr__pfet_01v8 w=5 l=0.75 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=12 mult=12
 
 * outp half, driven from gp
-xmfp vdd gp sp vss sky130_fd_pr__nfet_01v8_lvt w=11.25 l=0.5 ad=3.2625 as=3.2625 pd=23.08 ps=23.08 m=16 mult=16
-xmtp sp vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=4 mult=4
+xmfp vdd gp sp vss sky130_fd_pr__nfet_01v8_lvt w=11.25 l=0.5 ad=3.2625 as=3.2625 pd=23.08 ps=23.08 m=24 mult=24
+xmtp sp vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=6 mult=6
 xmfxp vdd gp xp vss sky130_fd_pr__nfet_01v8_lvt w=5.625 l=0.5 ad=1.63125 as=1.63125 pd=11.83 ps=11.83 m=32 mult=32
 xmtxp xp vbn vss vss sky130_fd_pr__nfet_01v8 w=11 l=4 ad=3.19 as=3.19 pd=22.58 ps=22.58 m=3 mult=3
 xmop dp sp vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=12 mult=12

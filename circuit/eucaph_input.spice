@@ -97,9 +97,8 @@ xrcp gp gp_rc vss sky130_fd_pr__res_high_po w=2 l=3
 xccp gp_rc vss sky130_fd_pr__cap_mim_m3_1 w=33 l=33
 xrcn gn gn_rc vss sky130_fd_pr__res_high_po w=2 l=3
 xccn gn_rc vss sky130_fd_pr__cap_mim_m3_1 w=33 l=33
-* 2.2 pF sets the unity-gain frequency; rc at 1.5 squares keeps the loop gain
-* above its zero (gm_eff rc) near 0.25 at ss with high r, so that shelf does not
-* cap the gain margin
+* 2.2 pF sets the unity-gain frequency; rc is short, because the loop gain above
+* its zero (gm_eff rc) is highest at ss with high r and caps the gain margin there
 
 * no wire loads here: the core is drawn, and its extraction carries them
 .ends eucaph_input

@@ -94,10 +94,10 @@ xmqd vcq vcq vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=
 
 * compensation
 xrcp gp gp_rc vss sky130_fd_pr__res_high_po w=2 l=3
-xccp gp_rc vss sky130_fd_pr__cap_mim_m3_1 w=33 l=33
+xccp gp_rc vss sky130_fd_pr__cap_mim_m3_1 w=36 l=36
 xrcn gn gn_rc vss sky130_fd_pr__res_high_po w=2 l=3
-xccn gn_rc vss sky130_fd_pr__cap_mim_m3_1 w=33 l=33
-* 2.2 pF sets the unity-gain frequency; rc is short, because the loop gain above
+xccn gn_rc vss sky130_fd_pr__cap_mim_m3_1 w=36 l=36
+* 2.6 pF sets the unity-gain frequency; rc is short, because the loop gain above
 * its zero (gm_eff rc) is highest at ss with high r and caps the gain margin there
 
 * no wire loads here: the core is drawn, and its extraction carries them

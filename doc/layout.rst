@@ -14,34 +14,43 @@ Floor plan
 ----------
 
 The devices stand in ten rows, from the bottom: the output cascode gate
-resistor, the sources, the followers and output nmos copies, the pmos loop of
-the output stage with its sinks, the output cascodes, m3 and the CMFB tails,
-the sensing row, the conveying mirrors with their nfet cascodes, the static
-sinks and the diode row (gain-node cascodes, level shifts, Rc and the CMFB
-loads). Each row has one metal2 track per net above it, and every net that
-leaves a row runs on its own metal3 trunk at the right-hand side. The units of
-a row stand with their tops in line, so the straps up to the tracks are short.
-The two MIM capacitors stand in a column of their own beside the trunks, with
-both plates brought out on metal4. Every port and the nets gp, gn, sp and sn
-are labelled on their metal3 trunks in the top cell. The cell measures
-225.0 um by 218.1 um.
+resistor, the sources (fold units, output sinks, input sources and the CMFB
+static cascodes), the followers and output nmos copies, the pmos loop of the
+output stage with its sinks, the output cascodes, m3 and the CMFB tails, the
+sensing row, the conveying mirrors with their static sources, cascodes and the
+vcq replica, the static row (static shares, fold diodes, level-shift sinks and
+the fold and feedback cascodes) and the diode row (gain-node cascodes, level
+shifts, Rc and the CMFB loads). Each row has one metal2 track per net above it,
+and every net that leaves a row runs on its own metal3 trunk at the right-hand
+side. The rows end in line at the trunks, so a track that reaches a trunk is
+short. The units of a row stand with their tops in line, so the straps up to
+the tracks are short. A unit whose diffusion is taller than 28 um (the fold
+units) has a tap column on each side, because the strips above and below it
+do not reach its middle within the 15 um latch-up distance. The two MIM
+capacitors stand in a column of their own beside the trunks, with both plates
+brought out on metal4. Every port and the nets gp, gn, sp and sn are labelled
+on their metal3 trunks in the top cell. The cell measures 579.8 um by
+242.5 um. Its width is set by the sensing row, where the 72 units of the
+static sinks (1.5/4 each) alone take about 340 um.
 
 Loop lines
 ----------
 
 The sensing lines (d1p, d1n), the conveying mirror's gate lines (e2p, e2n) and
 the output stage's pmos gate lines (pn, pp) never leave their row. The sensing
-row holds m1, the static sinks, the sensing diodes, the conveying copies and
-the feedback copies, the conveying row holds the mirror with its lvt and nfet
-cascodes, and the loop row holds mdn, mdp, the copies, mgn, mgp, msn and msp.
-Each of these lines takes its row's lowest track with a free track above it,
-and no trunk. A device added on one of them must be given the same row in the
-table, or the script stops with an error that names the line.
+row holds the static sinks xmz, m1, the flipped followers xmv, the shunts, the
+conveying copies, the feedback copies and the feed units xmt, in that order,
+so m1's drain lines (x1p, x1n) stay in the row as well. The conveying row
+holds the mirror with its static sources, its pfet cascodes and nfet cascodes,
+and the loop row holds mdn, mdp, the copies, mgn, mgp, msn and msp. Each of
+these lines takes its row's lowest track with a free track above it, and no
+trunk. A device added on one of them must be given the same row in the table,
+or the script stops with an error that names the line.
 
 On the C-only extraction each line carries the following capacitance, summed
-over every extracted capacitor on the net (coupling counted in full). About
-25 fF of each sensing line and 20 to 28 fF of each pmos gate line is the
-metal of the device generators themselves (m1's stripes, the copies' gates).
+over every extracted capacitor on the net (coupling counted in full). Most of
+x1p and x1n is their tracks over the static sinks, and g1p and g1n reach the
+sensing, static and diode rows through their trunks.
 
 .. list-table::
    :header-rows: 1
@@ -49,11 +58,17 @@ metal of the device generators themselves (m1's stripes, the copies' gates).
    * - Line
      - Wiring (fF)
    * - d1p, d1n
-     - 48.4, 52.4
+     - 28.5, 31.6
+   * - x1p, x1n
+     - 102.1, 112.6
+   * - g1p, g1n
+     - 145.7, 128.1
    * - e2p, e2n
-     - 20.3, 23.0
+     - 20.3, 22.7
    * - pn, pp
-     - 42.4, 33.6
+     - 42.3, 33.6
+   * - gp, gn
+     - 161.2, 160.0
 
 Matching
 --------
@@ -61,17 +76,26 @@ Matching
 Every pair of devices that must match between the p and n cells, or between
 the outn and outp halves, is split into two slots placed as ABBA about one
 centre, with a dummy at each end of the group whose terminals are all on one
-rail. This covers the input sources, m1 and m3, the conveying mirrors, the
-sensing diodes with their conveying copies, the static sinks, the k-setting
-xmb and the level-shift sinks, the output followers, the outn and outc copies
-and the CMFB tails and pairs. The level shifts sit in isolated p-wells in a
-deep n-well, with the body on the source. Taps run along each group, with a
-second strip over devices taller than 14 um.
+rail. This covers the input sources, the fold units, m1 and m3, the static
+sinks, the shunts with their conveying copies, the conveying mirrors and their
+static sources, the fold diodes, the static shares and the level-shift sinks,
+the output followers, the outn and outc copies and the CMFB tails, static
+sources and pairs. A pair with an odd number of units (five input sources and
+m3 fingers, seven static shares) cannot share one centroid in a row, so its
+units repeat ABBA outwards from a middle AB pair, which leaves the centroids a
+fifth and a seventh of a unit pitch apart. Single-finger pairs (follower, feed
+unit, fold and feedback cascodes, feedback copy) stand side by side. The level
+shifts sit in isolated p-wells in a deep n-well, with the body on the source.
+Taps run along each group, with a second strip over devices taller than
+14 um.
 
 The kit's models are binned by finger width, so a ratio drawn with fingers of
-different widths moves with the process corner. The sensing diode, its two
-copies and the feedback copy are drawn as 1.5 um units (four, four, four and
-one), so the feedback ratio a = 1/4 is a count. The output reference xma is
+different widths moves with the process corner. The shunt, its two conveying
+copies and the feedback copy are drawn as 1.5 um units at l = 1.5 (four,
+four, four and one), so the feedback ratio a = 1/4 is a count. The fold diode,
+the static sinks and the static shares are 1.5 um units at l = 4 (sixteen,
+thirty-six and seven), and the source, feed and fold units keep the finger
+of the schematic (25/4, 25/4 and 34.375/5.5). The output reference xma is
 drawn in units of the output copies' 5 um finger. The input cells', output
 stage's and CMFB's schematics give every device as drawn (finger width and
 m, with mult so that the kit's mismatch sees the area of all the
@@ -96,6 +120,7 @@ extraction at the three corners, and a planted wrong connection
 signoff/eucaph.toml the core carries the same layout, so every bench of the
 section simulates the extraction.
 
-In the run that ``.ci/run`` made on a fresh clone of commit 6da16d7 this
-configuration ended SIGNOFF PASS, with the core gain at 78.8, 75.3 and 77.6 dB
-at tt, ss and ff on the extraction.
+With the second revision of the input cells this configuration ended SIGNOFF
+PASS, with the core gain at 77.5, 75.2 and 76.1 dB at tt, ss and ff on the
+extraction. The schematic gives 75.2 dB at ss as well, so the drawing costs
+no gain there.

@@ -25,70 +25,99 @@ proc table {text} {
 # were widened until the drawn core met 75 dB at ss -40 C.
 #   name        type  w      l     nf  row      slots           nets
 set devices [table {
-    # input sources, p cell against n cell
-    {input/xmsp    pfet  100    4     4   sources  {12 15}         {inp vbp vdd vdd}}
-    {input/xmsn    pfet  100    4     4   sources  {13 14}         {inn vbp vdd vdd}}
-    {input/ds      pfet  25     4     2   sources  {11 16}         {vdd vdd vdd vdd}}
+    # input sources, p cell against n cell: five units each, ABBA about the
+    # centre with one AB pair in the middle, because an odd count has no
+    # exact common centroid in one row
+    {input/xmsp    pfet  125    4     5   sources  {13 16 17 19 22} {inp vbp vdd vdd}}
+    {input/xmsn    pfet  125    4     5   sources  {14 15 18 20 21} {inn vbp vdd vdd}}
+    {input/ds      pfet  50     4     2   sources  {12 23}         {vdd vdd vdd vdd}}
+    # fold units
+    {input/xmop    pfet  68.75  5.5   2   sources  {2 5}           {fdp vbp vdd vdd}}
+    {input/xmon    pfet  68.75  5.5   2   sources  {3 4}           {fdn vbp vdd vdd}}
+    {input/do      pfet  68.75  5.5   2   sources  {1 6}           {vdd vdd vdd vdd}}
 
-    # sensing lines: m1, the static sinks, the sensing diodes, their conveying
-    # copies and the feedback copies of both cells stand in this row alone, so
-    # d1p and d1n need no trunk. the diodes and copies are 1.5 um units so that
-    # the feedback ratio of 1/4 holds at every corner.
-    {input/xm1p    plvt  86     0.5   16  sense    {2 5}           {d1p g1p inp inp}}
-    {input/xm1n    plvt  86     0.5   16  sense    {3 4}           {d1n g1n inn inn}}
-    {input/dm1     plvt  10.75  0.5   2   sense    {1 6}           {inp inp inp inp}}
-    {input/xmzp    nfet  30     4     2   sense    {8 11}          {d1p vbn vss vss}}
-    {input/xmzn    nfet  30     4     2   sense    {9 10}          {d1n vbn vss vss}}
-    {input/dz      nfet  15     4     2   sense    {7 12}          {vss vss vss vss}}
-    {input/xmdp    nfet  6      1.5   4   sense    {14 17}         {d1p d1p vss vss}}
-    {input/xmdn    nfet  6      1.5   4   sense    {15 16}         {d1n d1n vss vss}}
-    {input/xmc1p   nfet  6      1.5   4   sense    {18 21}         {c1p d1p vss vss}}
-    {input/xmc1n   nfet  6      1.5   4   sense    {19 20}         {c1n d1n vss vss}}
-    {input/xmc2p   nfet  6      1.5   4   sense    {22 25}         {c2p d1p vss vss}}
-    {input/xmc2n   nfet  6      1.5   4   sense    {23 24}         {c2n d1n vss vss}}
-    {input/xmfp    nfet  1.5    1.5   1   sense    {26}            {g3p d1p vss vss}}
-    {input/xmfn    nfet  1.5    1.5   1   sense    {27}            {g3n d1n vss vss}}
-    {input/dd      nfet  3      1.5   2   sense    {13 28}         {vss vss vss vss}}
+    # sensing lines: every device on d1p or d1n stands in this row, so they
+    # need no trunk. m1, its sink, the follower and the shunt stand side by
+    # side, so x1p and x1n stay short too. the shunt, its conveying copies and
+    # the feedback copy are 1.5 um units so that a = 1/4 is a count.
+    {input/xmzp    nfet  54     4     36  sense    {2 5}           {x1p fdp vss vss}}
+    {input/xmzn    nfet  54     4     36  sense    {3 4}           {x1n fdn vss vss}}
+    {input/dz      nfet  3      4     2   sense    {1 6}           {vss vss vss vss}}
+    {input/xm1p    plvt  107.5  1     20  sense    {8 11}          {x1p g1p inp inp}}
+    {input/xm1n    plvt  107.5  1     20  sense    {9 10}          {x1n g1n inn inn}}
+    {input/dm1     plvt  10.75  1     2   sense    {7 12}          {inp inp inp inp}}
+    {input/xmvp    nfet  5.4    1     1   sense    {14}            {d1p vcn x1p vss}}
+    {input/xmvn    nfet  5.4    1     1   sense    {15}            {d1n vcn x1n vss}}
+    {input/dv      nfet  10.8   1     2   sense    {13 16}         {vss vss vss vss}}
+    {input/xmdp    nfet  6      1.5   4   sense    {18 21}         {x1p d1p vss vss}}
+    {input/xmdn    nfet  6      1.5   4   sense    {19 20}         {x1n d1n vss vss}}
+    {input/xmc1p   nfet  6      1.5   4   sense    {22 25}         {c1p d1p vss vss}}
+    {input/xmc1n   nfet  6      1.5   4   sense    {23 24}         {c1n d1n vss vss}}
+    {input/xmc2p   nfet  6      1.5   4   sense    {26 29}         {c2p d1p vss vss}}
+    {input/xmc2n   nfet  6      1.5   4   sense    {27 28}         {c2n d1n vss vss}}
+    {input/xmfp    nfet  1.5    1.5   1   sense    {30}            {h3p d1p vss vss}}
+    {input/xmfn    nfet  1.5    1.5   1   sense    {31}            {h3n d1n vss vss}}
+    {input/dd      nfet  3      1.5   2   sense    {17 32}         {vss vss vss vss}}
+    {input/xmtp    pfet  25     4     1   sense    {34}            {d1p vbp vdd vdd}}
+    {input/xmtn    pfet  25     4     1   sense    {35}            {d1n vbp vdd vdd}}
+    {input/dt      pfet  50     4     2   sense    {33 36}         {vdd vdd vdd vdd}}
 
-    # m3, p cell against n cell
-    {input/xm3p    plvt  23     0.5   4   pair     {8 11}          {g3p g3p vdd vdd}}
-    {input/xm3n    plvt  23     0.5   4   pair     {9 10}          {g3n g3n vdd vdd}}
-    {input/dm3     plvt  11.5   0.5   2   pair     {7 12}          {vdd vdd vdd vdd}}
+    # m3, p cell against n cell, five fingers each as the sources
+    {input/xm3p    plvt  26.875 1     5   pair     {2 5 6 8 11}    {g3p g3p vdd vdd}}
+    {input/xm3n    plvt  26.875 1     5   pair     {3 4 7 9 10}    {g3n g3n vdd vdd}}
+    {input/dm3     plvt  10.75  1     2   pair     {1 12}          {vdd vdd vdd vdd}}
 
-    # conveying mirrors with their nfet cascodes, both cells about one centre,
-    # all on the e2 lines in this row alone
+    # conveying mirrors with their static sources and cascodes, both cells
+    # about one centre, all on the e2 lines in this row alone; the cascode
+    # gate replica stands beside them, so vcq stays local
     {input/xmk2p   nfet  8      1     1   convey   {1}             {e2p vcn c2p vss}}
     {input/xmk2n   nfet  8      1     1   convey   {2}             {e2n vcn c2n vss}}
-    {input/xmhdp   plvt  48     1.5   4   convey   {3}             {e2p vcp u2p vdd}}
-    {input/xmedp   pfet  24     1     2   convey   {5 12}          {u2p e2p vdd vdd}}
-    {input/xmpcp   pfet  24     1     2   convey   {6 11}          {f2p e2p vdd vdd}}
-    {input/xmedn   pfet  24     1     2   convey   {7 10}          {u2n e2n vdd vdd}}
-    {input/xmpcn   pfet  24     1     2   convey   {8 9}           {f2n e2n vdd vdd}}
-    {input/de      pfet  24     1     2   convey   {4 13}          {vdd vdd vdd vdd}}
-    {input/xmhdn   plvt  48     1.5   4   convey   {14}            {e2n vcp u2n vdd}}
-    {input/xmkcp   plvt  48     1.5   4   convey   {15}            {gn vcp f2p vdd}}
-    {input/xmkcn   plvt  48     1.5   4   convey   {16}            {gp vcp f2n vdd}}
+    {input/xmsep   pfet  18     4     4   convey   {4 7}           {e2p vbp vdd vdd}}
+    {input/xmsen   pfet  18     4     4   convey   {5 6}           {e2n vbp vdd vdd}}
+    {input/dse     pfet  9      4     2   convey   {3 8}           {vdd vdd vdd vdd}}
+    {input/xmedp   pfet  9      0.75  2   convey   {10 17}         {u2p e2p vdd vdd}}
+    {input/xmpcp   pfet  9      0.75  2   convey   {11 16}         {f2p e2p vdd vdd}}
+    {input/xmedn   pfet  9      0.75  2   convey   {12 15}         {u2n e2n vdd vdd}}
+    {input/xmpcn   pfet  9      0.75  2   convey   {13 14}         {f2n e2n vdd vdd}}
+    {input/de      pfet  9      0.75  2   convey   {9 18}          {vdd vdd vdd vdd}}
+    {input/xmhdp   pfet  6      0.5   1   convey   {19}            {e2p vcq u2p vdd}}
+    {input/xmhdn   pfet  6      0.5   1   convey   {20}            {e2n vcq u2n vdd}}
+    {input/xmkcp   pfet  6      0.5   1   convey   {21}            {gn vcq f2p vdd}}
+    {input/xmkcn   pfet  6      0.5   1   convey   {22}            {gp vcq f2n vdd}}
+    {input/xmqd    pfet  1      2     1   convey   {23}            {vcq vcq vdd vdd}}
+    {input/xmqs    nfet  5      4     1   convey   {24}            {vcq vbn vss vss}}
 
-    # k-setting xmb and level-shift sinks, p cell against n cell
-    {input/xmbp    nfet  4.86   4     2   sinks    {8 11}          {g3p vbn vss vss}}
-    {input/xmbn    nfet  4.86   4     2   sinks    {9 10}          {g3n vbn vss vss}}
-    {input/db      nfet  4.86   4     2   sinks    {7 12}          {vss vss vss vss}}
-    {input/xmcp    nfet  11.2   4     2   sinks    {14 17}         {g1p vbn vss vss}}
-    {input/xmcn    nfet  11.2   4     2   sinks    {15 16}         {g1n vbn vss vss}}
-    {input/dc      nfet  11.2   4     2   sinks    {13 18}         {vss vss vss vss}}
+    # static shares, fold diodes, level-shift sinks and the cascodes of the
+    # fold and of the feedback copy, p cell against n cell; the shares' seven
+    # units follow the pattern of the sources
+    {input/xmbp    nfet  10.5   4     7   sinks    {2 5 6 8 11 12 15} {h3p fdp vss vss}}
+    {input/xmbn    nfet  10.5   4     7   sinks    {3 4 7 9 10 13 14} {h3n fdn vss vss}}
+    {input/db      nfet  3      4     2   sinks    {1 16}          {vss vss vss vss}}
+    {input/xmnp    nfet  24     4     16  sinks    {18 21}         {fsp fdp vss vss}}
+    {input/xmnn    nfet  24     4     16  sinks    {19 20}         {fsn fdn vss vss}}
+    {input/dn      nfet  3      4     2   sinks    {17 22}         {vss vss vss vss}}
+    {input/xmcp    nfet  33.6   4     6   sinks    {24 27}         {g1p vbn vss vss}}
+    {input/xmcn    nfet  33.6   4     6   sinks    {25 26}         {g1n vbn vss vss}}
+    {input/dc      nfet  11.2   4     2   sinks    {23 28}         {vss vss vss vss}}
+    {input/xmqp    nfet  5.4    1     1   sinks    {30}            {fdp vcn fsp vss}}
+    {input/xmqn    nfet  5.4    1     1   sinks    {31}            {fdn vcn fsn vss}}
+    {input/dq      nfet  10.8   1     2   sinks    {29 32}         {vss vss vss vss}}
+    {input/xmhp    nfet  6.8    1     1   sinks    {34}            {g3p vcn h3p vss}}
+    {input/xmhn    nfet  6.8    1     1   sinks    {35}            {g3n vcn h3n vss}}
+    {input/dh      nfet  13.6   1     2   sinks    {33 36}         {vss vss vss vss}}
 
     # gain-node cascodes
     {input/xmk1p   nfet  8      1     1   diodes   {31}            {gp vcn c1p vss}}
     {input/xmk1n   nfet  8      1     1   diodes   {32}            {gn vcn c1n vss}}
     # level shifts, p cell against n cell, each in an isolated p-well on its source
-    {input/xmlp    nfet  11.2   2     2   diodes   {47 50}         {vdd g3p g1p g1p}}
-    {input/xmln    nfet  11.2   2     2   diodes   {48 49}         {vdd g3n g1n g1n}}
-    {input/dl      nfet  11.2   2     2   diodes   {46 51}         {g1p g1p g1p g1p}}
+    {input/xmlp    nfet  33.6   0.5   6   diodes   {47 50}         {vdd g3p g1p g1p}}
+    {input/xmln    nfet  33.6   0.5   6   diodes   {48 49}         {vdd g3n g1n g1n}}
+    {input/dl      nfet  11.2   0.5   2   diodes   {46 51}         {g1p g1p g1p g1p}}
 
-    {input/xrcp    res   2      6     1   diodes   {53}            {gp gp_rc}}
-    {input/xrcn    res   2      6     1   diodes   {54}            {gn gn_rc}}
-    {input/xccp    mim   35     35    1   caps     {1}             {gp_rc vss}}
-    {input/xccn    mim   35     35    1   caps     {2}             {gn_rc vss}}
+    {input/xrcp    res   2      3     1   diodes   {53}            {gp gp_rc}}
+    {input/xrcn    res   2      3     1   diodes   {54}            {gn gn_rc}}
+    {input/xccp    mim   33     33    1   caps     {1}             {gp_rc vss}}
+    {input/xccn    mim   33     33    1   caps     {2}             {gn_rc vss}}
 
     # output pmos lines: every device on pn or pp stands in this row, so they
     # need no trunk. outn half against outp half
@@ -112,15 +141,15 @@ set devices [table {
     {output/xmkp   pfet  60     0.75  12  cascode  {3}             {outp vcpo qp vdd}}
 
     # followers, outn half against outp half
-    {output/xmfn   nlvt  180    0.5   16  follow   {2 5}           {vdd gn sn vss}}
-    {output/xmfp   nlvt  180    0.5   16  follow   {3 4}           {vdd gp sp vss}}
+    {output/xmfn   nlvt  270    0.5   24  follow   {2 5}           {vdd gn sn vss}}
+    {output/xmfp   nlvt  270    0.5   24  follow   {3 4}           {vdd gp sp vss}}
     {output/df     nlvt  22.5   0.5   2   follow   {1 6}           {vss vss vss vss}}
     # followers of the translinear devices, outn half against outp half
-    {output/xmfxn  nlvt  180    0.5   32  convey   {22 25}         {vdd gn xn vss}}
-    {output/xmfxp  nlvt  180    0.5   32  convey   {23 24}         {vdd gp xp vss}}
-    {output/dfx    nlvt  11.25  0.5   2   convey   {21 26}         {vss vss vss vss}}
-    {output/xmxn   nlvt  4      4     1   convey   {27}            {hn vk xn vss}}
-    {output/xmxp   nlvt  4      4     1   convey   {28}            {hp vk xp vss}}
+    {output/xmfxn  nlvt  180    0.5   32  convey   {32 35}         {vdd gn xn vss}}
+    {output/xmfxp  nlvt  180    0.5   32  convey   {33 34}         {vdd gp xp vss}}
+    {output/dfx    nlvt  11.25  0.5   2   convey   {31 36}         {vss vss vss vss}}
+    {output/xmxn   nlvt  4      4     1   convey   {37}            {hn vk xn vss}}
+    {output/xmxp   nlvt  4      4     1   convey   {38}            {hp vk xp vss}}
     {output/xmb    nlvt  1.33   4     1   follow   {9}             {vk vk vcmref vss}}
     {output/xma    nlvt  20     1     4   follow   {10}            {vcmref vcmref vss vss}}
     # outn and outc copies, nmos side
@@ -132,20 +161,20 @@ set devices [table {
     {output/xmcc   nfet  30     0.5   6   follow   {19}            {outc vcn dc vss}}
     {output/xmcp   nfet  30     0.5   6   follow   {20}            {outp vcn dp vss}}
 
-    {output/xmtn   nfet  40     4     4   sources  {1}             {sn vbn vss vss}}
-    {output/xmtp   nfet  40     4     4   sources  {2}             {sp vbn vss vss}}
-    {output/xmsc   nfet  5      4     1   sources  {5}             {vcpo vbn vss vss}}
-    {output/xmtxn  nfet  33     4     3   sources  {6}             {xn vbn vss vss}}
-    {output/xmtxp  nfet  33     4     3   sources  {7}             {xp vbn vss vss}}
+    {output/xmtn   nfet  60     4     6   sources  {7}             {sn vbn vss vss}}
+    {output/xmtp   nfet  60     4     6   sources  {8}             {sp vbn vss vss}}
+    {output/xmsc   nfet  5      4     1   sources  {9}             {vcpo vbn vss vss}}
+    {output/xmtxn  nfet  33     4     3   sources  {10}            {xn vbn vss vss}}
+    {output/xmtxp  nfet  33     4     3   sources  {11}            {xp vbn vss vss}}
     {output/xrc    res   1      128   1   rc       {1}             {vdd rtop}}
 
     # cmfb tails, a side against b side
     {cmfb/xmta     pfet  20     4     2   pair     {14 17}         {ta vbp vdd vdd}}
     {cmfb/xmtb     pfet  20     4     2   pair     {15 16}         {tb vbp vdd vdd}}
     {cmfb/dt       pfet  10     4     2   pair     {13 18}         {vdd vdd vdd vdd}}
-    {cmfb/xmsp     pfet  10     4     2   pair     {20 23}         {cmfb_hp vbp vdd vdd}}
-    {cmfb/xmsn     pfet  10     4     2   pair     {21 22}         {cmfb_hn vbp vdd vdd}}
-    {cmfb/ds       pfet  10     4     2   pair     {19 24}         {vdd vdd vdd vdd}}
+    {cmfb/xmsp     pfet  28     4     4   pair     {20 23}         {cmfb_hp vbp vdd vdd}}
+    {cmfb/xmsn     pfet  28     4     4   pair     {21 22}         {cmfb_hn vbp vdd vdd}}
+    {cmfb/ds       pfet  14     4     2   pair     {19 24}         {vdd vdd vdd vdd}}
 
     # cmfb pairs, both about one centre
     {cmfb/xma1     plvt  24     1     4   cascode  {5 12}          {x1 sp ta vdd}}
@@ -153,8 +182,8 @@ set devices [table {
     {cmfb/xmb1     plvt  24     1     4   cascode  {6 11}          {x1 sn tb vdd}}
     {cmfb/xmb2     plvt  24     1     4   cascode  {8 9}           {cmd vcmref tb vdd}}
     {cmfb/da       plvt  12     1     2   cascode  {4 13}          {vdd vdd vdd vdd}}
-    {cmfb/xmhp     plvt  24     3     1   sources  {17}            {gp vcp cmfb_hp vdd}}
-    {cmfb/xmhn     plvt  24     3     1   sources  {18}            {gn vcp cmfb_hn vdd}}
+    {cmfb/xmhp     plvt  48     3     2   sources  {30}            {gp vcp cmfb_hp vdd}}
+    {cmfb/xmhn     plvt  48     3     2   sources  {31}            {gn vcp cmfb_hn vdd}}
 
     # cmfb diode units and their copies into the gain nodes
     {cmfb/xmqp     nfet  3      2     1   diodes   {21}            {rp cmg vss vss}}
@@ -204,6 +233,8 @@ set trunk_pitch 0.9
 set trunk_width 0.5
 set rail_width 1.2
 set row_space 1.0
+set column_height 28.0
+set column_gap 2.2
 
 proc snap5 {value} {
     return [format %.3f [expr {round($value * 200.0) / 200.0}]]
@@ -330,7 +361,9 @@ proc unit_cell {type w l nf} {
         default {
             dict set g stripes [lsort -real -index 0 [dict get $rects viali]]
             dict set g gates [lsort -real -index 0 [dict get $rects polycont]]
-            dict set g base [lindex [bounds [layers $rects {ndiff pdiff ndiffc pdiffc}]] 1]
+            lassign [bounds [layers $rects {ndiff pdiff ndiffc pdiffc}]] - bottom - top
+            dict set g base $bottom
+            dict set g height [expr {$top - $bottom}]
         }
     }
     set geometry($name) $g
@@ -398,10 +431,20 @@ proc well_of {unit} {
     }
 }
 
+# diffusion too tall for the tap strips above and below it to reach its middle
+proc needs_column {unit} {
+    global geometry column_height
+    lassign $unit slot name type w l nf
+    if {$type in {res mim}} { return 0 }
+    set g $geometry([unit_cell $type $w $l $nf])
+    return [expr {[dict get $g height] > $column_height}]
+}
+
 proc gap_between {previous unit} {
-    global unit_gap group_gap well_gap iso_margin iso_clear
+    global unit_gap group_gap well_gap iso_margin iso_clear column_gap
     set a [well_of $previous]
     set b [well_of $unit]
+    if {$a eq $b && ([needs_column $previous] || [needs_column $unit])} { return $column_gap }
     if {$a eq $b} { return $unit_gap }
     set ai [string match iso:* $a]
     set bi [string match iso:* $b]
@@ -434,9 +477,40 @@ proc tap_strip {body x1 x2 y ptype} {
     add_terminal $body $strap $mid 0.23
 }
 
-# one row with its base at y; returns its top and its right end
-proc draw_row {units y} {
-    global geometry tap_height tap_to_diff iso_margin group_gap
+# a tap between two tall units, joined to the strips at both ends
+proc tap_column {x y1 y2 ptype} {
+    if {$ptype} {
+        set diff psd; set cont psc
+    } else {
+        set diff nsd; set cont nsc
+    }
+    rect $diff [expr {$x - 0.205}] $y1 [expr {$x + 0.205}] $y2
+    rect $cont [expr {$x - 0.085}] [expr {$y1 + 0.12}] [expr {$x + 0.085}] [expr {$y2 - 0.12}]
+    rect locali [expr {$x - 0.085}] [expr {$y1 + 0.04}] [expr {$x + 0.085}] [expr {$y2 - 0.04}]
+}
+
+# length of a row, from its start to the end of its last unit
+proc row_length {units} {
+    global geometry group_gap
+    set x 0
+    set previous {}
+    foreach unit $units {
+        lassign $unit slot name type w l nf
+        lassign [dict get $geometry([unit_cell $type $w $l $nf]) box] bx1 by1 bx2 by2
+        if {$previous ne {}} {
+            set x [expr {$x + [gap_between $previous $unit]}]
+        } else {
+            set x [expr {$group_gap + 2.43 * [string match iso:* [well_of $unit]]}]
+        }
+        set x [expr {$x + $bx2 - $bx1}]
+        set previous $unit
+    }
+    return $x
+}
+
+# one row with its base at y, starting at start; returns its top and its right end
+proc draw_row {units y start} {
+    global geometry tap_height tap_to_diff iso_margin group_gap column_gap
 
     # units stand with their tops in line, so that every strap up to the
     # tracks is short whatever the unit's height
@@ -450,15 +524,18 @@ proc draw_row {units y} {
     set x 0
     set previous {}
     set placed {}
+    set columns {}
     foreach unit $units {
         lassign $unit slot name type w l nf nets
         set cellname [unit_cell $type $w $l $nf]
         set g $geometry($cellname)
         lassign [dict get $g box] bx1 by1 bx2 by2
         if {$previous ne {}} {
-            set x [expr {$x + [gap_between $previous $unit]}]
+            set gap [gap_between $previous $unit]
+            set x [expr {$x + $gap}]
+            if {$gap == $column_gap} { lappend columns [expr {$x - $gap / 2}] }
         } else {
-            set x [expr {$group_gap + 2.43 * [string match iso:* [well_of $unit]]}]
+            set x [expr {$start + $group_gap + 2.43 * [string match iso:* [well_of $unit]]}]
         }
         set ox [snap5 [expr {$x - $bx1}]]
         set oy [snap5 [expr {$y + $tap_height + $tap_to_diff + $height - $by2}]]
@@ -513,6 +590,9 @@ proc draw_row {units y} {
         tap_strip $body [expr {$x1 - 0.9}] [expr {$x2 + 0.3}] $tap_y $ptype
         if {$tall} {
             tap_strip $body [expr {$x1 - 0.9}] [expr {$x2 + 0.3}] [expr {$top_y - $tap_height}] $ptype
+            foreach column $columns {
+                if {$column > $x1 && $column < $x2} { tap_column $column $tap_y $top_y $ptype }
+            }
         }
         if {!$ptype} {
             rect nwell [expr {$x1 - 1.2}] [expr {$tap_y - 0.3}] [expr {$x2 + 0.6}] [expr {$top_y + 0.3}]
@@ -687,6 +767,12 @@ set top ${cell}_rows
 load $top -silent
 
 set units [split_units]
+
+# rows end in line at the trunks, so that every track that reaches a trunk is short
+set width 0
+foreach row $rows {
+    set width [expr {max($width, [row_length [dict get $units $row]])}]
+}
 set y 1.0
 set channels {}
 set right 0
@@ -700,11 +786,12 @@ foreach row $rows {
     }
     if {$isolated} { set y [expr {$y + 4.5 + $iso_margin + 1.43}] }
 
-    lassign [draw_row [dict get $units $row] $y] row_top row_right
+    set start [expr {floor($width - [row_length [dict get $units $row]])}]
+    lassign [draw_row [dict get $units $row] $y $start] row_top row_right
     set right [expr {max($right, $row_right)}]
     lassign [draw_channel [expr {$row_top + 0.6}]] channel next
     lappend channels $channel
-    puts [format "row %-8s %6.1f x %5.1f um, %2d tracks" $row $row_right [expr {$next - $y}] [llength $channel]]
+    puts [format "row %-8s %6.1f x %5.1f um, %2d tracks" $row [expr {$row_right - $start}] [expr {$next - $y}] [llength $channel]]
     set y [expr {$next + $row_space + 4.5 * $isolated}]
 }
 

@@ -116,8 +116,8 @@ set devices [table {
 
     {input/xrcp    res   2      3     1   diodes   {53}            {gp gp_rc}}
     {input/xrcn    res   2      3     1   diodes   {54}            {gn gn_rc}}
-    {input/xccp    mim   33     33    1   caps     {1}             {gp_rc vss}}
-    {input/xccn    mim   33     33    1   caps     {2}             {gn_rc vss}}
+    {input/xccp    mim   36     36    1   caps     {1}             {gp_rc vss}}
+    {input/xccn    mim   36     36    1   caps     {2}             {gn_rc vss}}
 
     # output pmos lines: every device on pn or pp stands in this row, so they
     # need no trunk. outn half against outp half

@@ -17,7 +17,8 @@ xmn3 vcp vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.6 ps=
 xmp2 vcp vcp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 * one pfet_01v8 drop below vdd leaves about 0.35 V under an lvt cascode
 
-* dac reference, 32 lsb; half width and a long channel rather than a narrow
-* copy, whose current per micron fell 17 % short
-xmn4 iref vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=11.85 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* dac reference, 32 lsb of 70 na, so that the range covers the raw offset of
+* every seed; half width and a long channel rather than a narrow copy, whose
+* current per micron fell 17 % short
+xmn4 iref vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=9.3 ad=1.45 as=1.45 pd=10.58 ps=10.58
 .ends eucaph_bias

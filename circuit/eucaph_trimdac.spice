@@ -62,7 +62,7 @@ xmref31 iref iref vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=20 ad=0.348 as=0.348 p
 xmref32 iref iref vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=20 ad=0.348 as=0.348 pd=2.98 ps=2.98
 
 * unit sources
-xmu4_01 bit4 iref vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=20 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ 24 um2 for 1.3 % sigma at 55 na, l=20 holds it within 0.3 % from 0.85 to 1.2 v
+xmu4_01 bit4 iref vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=20 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ 24 um2 for 1.3 % sigma at 70 na, l=20 holds it within 0.3 % from 0.85 to 1.2 v
 xmu4_02 bit4 iref vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=20 ad=0.348 as=0.348 pd=2.98 ps=2.98
 xmu4_03 bit4 iref vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=20 ad=0.348 as=0.348 pd=2.98 ps=2.98
 xmu4_04 bit4 iref vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=20 ad=0.348 as=0.348 pd=2.98 ps=2.98

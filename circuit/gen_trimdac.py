@@ -32,7 +32,7 @@ def generated_lines():
         for index in range(1, weight + 1):
             reason = ""
             if bit == 4 and index == 1:
-                reason = "24 um2 for 1.3 % sigma at 55 na, l=20 holds it within 0.3 % from 0.85 to 1.2 v"
+                reason = "24 um2 for 1.3 % sigma at 70 na, l=20 holds it within 0.3 % from 0.85 to 1.2 v"
             lines.append(pfet(f"mu{bit}_{index:02d}", f"bit{bit}", "iref", UNIT_W, UNIT_L, reason))
     return lines
 

@@ -5,7 +5,10 @@ The plan of EUCAPH was reviewed before any circuit existed (findings R1 to R9),
 and read again later (cases S1 to S3). The first cut was reviewed against its
 sign-off run (C1 to C7), the plan's revision by reading (V1 to V5), and the
 loop-path note's change by a reviewer who ran its own copies of the benches
-(H1 to H5). This table keeps each finding with the
+(H1 to H5). The drawn core was reviewed against its sign-off run (D1 to D7),
+the plan of the second revision by reading (W1 to W5), and the second
+revision's note (Loop path, poles and offset) by two reviewers who ran their
+own decks before any device was sized (P1 to P7). This table keeps each finding with the
 case that failed, its severity, the fix in this design and the bench or run
 that covers it. A row that a bench covers but does not yet meet is on the
 pending list of the sign-off configuration.
@@ -248,3 +251,139 @@ pending list of the sign-off configuration.
      - Accepted: the budget is recorded term by term (README), and every seed
        is trimmed. The 0.45 uA raw target is not met.
      - trim, make offset-budget
+   * - D1
+     - GBW 15.2 to 17.9 MHz on the drawn core against 30, and 6.4 dB of gain
+       margin; with the conveying mirrors ideal the margins rose, and with Cc
+       halved as well 31.8 MHz came with 54 degrees and 6.1 dB.
+     - serious
+     - Conveying mirror at 9 uA beside a static source with pfet_01v8 cascodes
+       on a replica gate, followers at 60 uA, loop lines kept in one row of the
+       drawing. The row stays open after three attempts (Design failures, gain-
+       bandwidth and gain margin, second revision).
+     - openloop (gbw), loop (phase_margin, gain_margin), poles (lag at 37 MHz)
+   * - D2
+     - On the drawn core at ss -40 C with 1.89 V the input resistance read -71
+       Ohm at p and -66 Ohm at n.
+     - serious
+     - M1's drain sits on a flipped follower at a fixed level, and the static
+       sink and m3's share are folded from units of M1's source; the nominal
+       Rin stays 38 to 68 Ohm on the schematic at 1.71 to 1.89 V at every
+       corner.
+     - rin (rin_p, rin_n, rin_p_positive, rin_n_positive at three supplies)
+   * - D3
+     - The square wave overshot by 34 % at tt (datasheet) and 36 % at ff 85 C
+       with 1.71 V.
+     - serious
+     - As D1; the overshoot is printed at every corner and at ff with 1.71 V.
+     - tran (overshoot_pct), make crossings
+   * - D4
+     - The dac bench took 10,900 of CI's 15,700 CPU seconds, simulating the
+       extracted core 33 times for a figure of the DAC alone.
+     - moderate
+     - The dac bench holds the DAC and its bias with both outputs at the input
+       level; the trim bench still drives the DAC through the core.
+     - dac (dac_monotonic, dac_monotonic_mismatch), the time of the CI run
+   * - D5
+     - make tran stopped on a fresh clone, because the layout was not built.
+     - moderate
+     - tran and crossings depend on the layout target, as signoff and datasheet
+       already did.
+     - make tran on a fresh clone
+   * - D6
+     - The gain had 0.27 dB to spare at ss and f-90 0.03 % at ff.
+     - moderate
+     - The replica-biased conveying cascodes added 0.5 dB at ss; the input
+       cells took some back (75.15 dB at ss on the schematic). f-90 moved to
+       -1.54 % at ff.
+     - openloop (gain), ac (allpass_f90)
+   * - D7
+     - About 160 fF of wiring on each sensing line and 100 fF on the output
+       PMOS gate line.
+     - moderate
+     - Every device on d1p, d1n, e2p, e2n, pn and pp stands in that line's row,
+       and the script stops if such a line would need a trunk (Drawn core).
+     - the extraction's wiring per net (Drawn core), loop
+   * - W1
+     - Every speed lever lowers the gain at ss, which had 0.27 dB to spare.
+     - serious
+     - Each lever's cost at ss is listed (Design failures, gain-bandwidth and
+       gain margin, second revision); the conveying cascodes are biased from a
+       replica of their mirror.
+     - openloop at ss_1v71_m40C
+   * - W2
+     - The Rc shelf is highest at ss with high R.
+     - serious
+     - Rc is 2/3 res_high_po, a third of its former length.
+     - loop at ss_1v71_m40C and at the ss low-C crossing
+   * - W3
+     - 36 MHz at the locked ff corner leaves no margin at the ff high-C
+       crossing.
+     - serious
+     - The target was 37 MHz; the crossing is run by make crossings. The gbw
+       row is not met.
+     - openloop at ff_1v89_85C_rchigh (Crossings)
+   * - W4
+     - k cannot be a ratio of identical nfet units, and it carried 1.5 times
+       any error between vbp and vbn.
+     - serious
+     - The static sink and m3's static share are nfet units of a fold fed by
+       units of M1's own pfet source, each cascoded at the shunt's drain
+       voltage.
+     - rin at every corner and supply
+   * - W5
+     - A 0.5 % k pair and a 300 MHz positive-feedback loop exceed the power.
+     - serious
+     - Accepted as found: sigma(k) is about 1.7 % and the 30-seed rows stay
+       open (P1).
+     - rin (30 seeds, every corner), startup (power)
+   * - P1
+     - Review of the note: 1/(gm1 + gds1) is 1.2 to 1.7 kOhm, not 500 to 760
+       Ohm, so 1 - k = 0.075 would give 95 to 128 Ohm, and each 1 % of k moves
+       Rin by 12 to 17 Ohm.
+     - serious
+     - 1 - k was set near 0.03 (nominal 38 to 68 Ohm). Twice gm1 would take
+       about 120 uA more and was not built.
+     - rin (nominal and 30 seeds)
+   * - P2
+     - The M1-to-m3 density term drifts 1.7 % over corners and supply, because
+       M1's drain-source voltage followed vdd.
+     - serious
+     - M1's drain is held by the follower, and M1 and m3 are both at l = 1 and
+       one finger width; gm1/(gm3 + gds3) moves 0.9 % over the nine points.
+     - rin at three supplies
+   * - P3
+     - A follower at M1's drain does not speed the sensing line (12.0 against
+       12.9 degrees at 37 MHz in the reviewer's deck).
+     - serious
+     - The follower only fixes M1's drain; the peaking was cut with a faster
+       level shift (2.4 to 2.8 dB, against a 1 dB target).
+     - poles (sense_peak_db, lag37_sense)
+   * - P4
+     - The offset terms already summed to 711 nA against 650, and a fold would
+       add about 136 nA a cell.
+     - serious
+     - The fold units are long and the fold diode large (each cell 364 nA
+       against 468 in the first fold); the raw offset is trimmed over 30 seeds.
+     - make offset-budget, trim (offset_trimmed, trim_range)
+   * - P5
+     - The power paragraph left out the follower's feed and the folds; the plan
+       reached about 1.32 mW.
+     - serious
+     - Branches are counted at tt: the cells take about 160 uA more (source,
+       feed, fold and level shift), the followers 40 uA and the replica 5 uA;
+       the total is under the 1.3 mW limit and over the 1.25 mW target.
+     - startup (power)
+   * - P6
+     - The loop table's gain column did not close at 76 dB, and the conveying
+       copies at ss have 0.16 V of room.
+     - moderate
+     - The shunt and the copies sit at one drain voltage (the follower's
+       level); the gain at ss stays under the 76 dB target.
+     - openloop (gain), headroom
+   * - P7
+     - k's drift was added in quadrature; A_ls drifts 0.56 % and i(m1)/i(m3)
+       1.4 %.
+     - moderate
+     - The feedback copy and the static share are cascoded at the shunt's drain
+       voltage; the k budget adds drift linearly (Loop path, poles and offset).
+     - rin at three supplies

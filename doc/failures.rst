@@ -360,3 +360,87 @@ before the model's commit reads 22.4, 64.2 and 60.6 Ohm at p and 40.2, 79.3
 and 94.2 Ohm at n at tt, ss and ff, where the shared bias gave 27.3, 68.7 and
 72.8 at p and 35.3, 74.8 and 82.1 at n. Over 30 seeds the n input now reads
 up to 135.1 Ohm at ff, so rin_n_mismatch stays pending with these figures.
+
+
+Second revision
+---------------
+
+The attempts below are numbered afresh for the second revision. Every figure
+is from ``signoff sim`` on the schematic, no mismatch unless a sample count
+is given; the scratch copies of each attempt are not kept.
+
+Input resistance over the supply range
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+On the drawn core of 2de0b0c the input resistance fell by 420 to 750 Ohm per
+volt of supply and read -71 Ohm at ss -40 C with 1.89 V. The input level
+follows vdd while M1's drain sat on the sensing diode, so gds1 Zd fell by 0.04
+to 0.11 over 1.71 to 1.89 V (Loop path, poles and offset, input cell budget).
+
+1. A flipped follower at M1's drain (xmv, gate on vcn, fed by a unit of M1's
+   source), the static sink and m3's static share folded from units of M1's
+   source, M1 at l = 0.5 with five source units. Rin moved by 3 Ohm over the
+   supply at tt, but read 83 to 152 Ohm over the corners: m3, a diode whose
+   drain-source voltage is its own Vsg (0.26 V at ff), had gds3/gm3 rising from
+   4 % at ss to 8 % at ff.
+2. M1 and m3 at l = 1 (20 and 5 fingers of 5.375 um), the static share 7 of 8
+   fold units, the sink 36, the level shift 4 fingers. Nominal Rin 36.1 to
+   55.0 Ohm at p and 37.1 to 53.8 at n at every corner and supply end, met.
+   The sensing line peaked by 4.4 to 4.7 dB (M1's gate area grew 2.5 times
+   while the level shift kept 11 uA), and each cell's offset term rose from
+   286 to 468 nA, because the fold carried its own error 4.5 times into the
+   55 uA sink.
+3. The level shift at 6 x 5.6/0.5 with 33 uA, two fold units at 34.375/5.5
+   (the same W/L, longer), a fold diode of 16 units. Nominal Rin 38.2 to 67.9
+   Ohm at p and 39.4 to 67.6 at n at the nine points; peaking 2.4 to 2.8 dB;
+   each cell's offset term 364 nA. This is the cell as built.
+
+The nominal rows are met on the schematic. The input's peaking is the
+resonance of its inductance (M1's gate capacitance over gm1 times the level
+shift's gm, about 4.7 uH by hand) with the capacitance at inp, not a pole of
+the sensing line alone.
+
+Input resistance over mismatch, second revision
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+1 - k is now 0.025 to 0.032, because 1/(gm1 + gds1) is 1.2 to 1.7 kOhm (not
+the 500 to 760 Ohm that the plan took from weak inversion), so each 1 % of k
+moves Rin by 12 to 17 Ohm. sigma(k) is about 1.7 %, set by the single
+1.5/1.5 feedback copy against the four-unit shunt.
+
+1. Attempt 2 above, 30 seeds: p 13 to 193 Ohm at tt, 5 to 695 at ss and 20
+   to 2408 at ff; n -1762 to 77, -988 to 71 and -2234 to 87. Seeds near two
+   sigma cross k = 1.
+2. Attempt 3 above (1 - k raised by about 0.005 through the fold units'
+   length): p 24 to 263, 9 to 155 and 39 to 2322 Ohm; n -1246 to 82, -822 to
+   74 and -2102 to 95; 11 of 90 values at p and 17 of 90 at n outside 12 to
+   95 Ohm.
+3. The plan's remedies cost more than the power left: twice gm1 takes about
+   120 uA more, and a feedback pair at 0.6 % takes several times the gate area
+   on the sensing line. Neither was built; rin_p_mismatch and rin_n_mismatch
+   stay pending with the figures of the sign-off run.
+
+Gain-bandwidth and gain margin, second revision
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The conveying mirror now runs at 9 uA in 4.5/0.75 pairs beside a static
+source, with pfet_01v8 cascodes on a replica gate (vcq); the followers carry
+60 uA with their width scaled.
+
+1. Cc 1.15 pF with Rc of 581 Ohm (w = 2, l = 2) on the old conveying mirror:
+   30.3 MHz at ff, 29 degrees of phase margin and 2.9 dB of gain margin. The
+   pole at f2p (the old 48/1.5 lvt cascode's gate) came into the loop.
+2. The small pfet cascodes on vcq and Cc 0.8 pF: 37.3 MHz at ff, 14.5
+   degrees and 1.6 dB. The sensing line (21 degrees at 37 MHz) and the
+   conveying mirror (16) took the whole budget.
+3. The half-current mirror, faster followers and Cc 0.8 pF: 35.4 MHz at ff,
+   26 degrees and 2.9 dB, and the square wave's error rose to 22 to 60 %.
+   Rejected.
+
+With the input cells of the section above, Cc 2.6 pF (w = l = 36) and Rc at
+w = 2, l = 3 give 17.0 to 19.3 MHz, 66 to 74 degrees and 7.4 to 8.9 dB over
+the corners on the schematic; the ss low-C crossing gives 63.1 degrees and
+7.4 dB. The lags at 37 MHz add to about 60 degrees against the 30 that a
+37 MHz crossover allows: the sensing line 19 to 27, the conveying mirror 11,
+the output path 12 to 14 (its PMOS line 21 to 30), the follower 6 to 7.
+gbw and gain_margin stay pending with the figures of the sign-off run.

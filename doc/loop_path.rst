@@ -336,3 +336,61 @@ With 1/gm1 near 500 Ohm at ss -40 C and 760 Ohm at ff 85 C (50 uA in M1),
 same at both supply ends to within 0.01 of 1 - k (5 to 8 Ohm). sigma(k) of 1 %
 gives sigma(Rin) of 5 to 7.6 Ohm, so 30 seeds lie within about 2.5 sigma:
 25 to 50 Ohm at ss and 38 to 76 Ohm at ff, inside 12 to 95.
+
+Review of the plan
+~~~~~~~~~~~~~~~~~~
+
+Two reviewers ran their own decks on the note above before any device was
+sized (Design review, P1 to P7). Their main finding overturns the input cell
+budget: M1 runs in moderate inversion, so 1/(gm1 + gds1) is 1.27, 1.52 and
+1.71 kOhm at ss, tt and ff, and every 1 % of k moves Rin by 12 to 17 Ohm.
+The nominal window then needs 1 - k near 0.03, and 30 seeds inside 12 to 95
+Ohm need sigma(k) near 0.6 % or twice gm1. They also found that the follower
+at M1's drain does not speed the sensing line, that the offset terms already
+exceeded 0.65 uA, and that the power paragraph left out the feed and folds.
+
+As built
+~~~~~~~~
+
+Each cell's M1 (20 x 5.375/1, pfet_01v8_lvt) takes 61 uA from five units of
+a 25/4 pfet_01v8 source. Its drain x1p is held at the conveying copies'
+drain level by the follower xmvp (gate on vcn), fed by one more unit. The
+shunt xmdp (4 x 1.5/1.5) carries 18 uA with its gate on d1p, and the two
+conveying copies equal it. Two long fold units (34.375/5.5) feed a fold
+diode of 16 x 1.5/4, from which the static sink xmzp (36 units, 55 uA) and
+m3's static share xmbp (7 units) are copied. The feedback copy xmfp (one
+shunt unit) and the share sit under the cascode xmhp at the shunt's drain
+voltage. m3 is 5 x 5.375/1, at M1's density, and the level shift xmlp
+(6 x 5.6/0.5, 33 uA) drives M1's gate.
+
+.. list-table:: k budget, measured at the nine corner and supply points
+   :header-rows: 1
+
+   * - term
+     - range
+     - drift
+   * - A_ls
+     - 0.9859 (ss, 1.71 V) to 0.9913
+     - 0.55 %
+   * - a, feedback copy over shunt
+     - 0.2502 to 0.2503
+     - under 0.05 %
+   * - gm1/(gm3 + gds3)
+     - 3.903 (ff) to 3.937 (ss)
+     - 0.9 %
+   * - k
+     - 0.9676 to 0.9751
+     -
+   * - 1 - k
+     - 0.025 (ss, 1.89 V) to 0.032 (ff)
+     -
+
+These come from the operating points of the rin bench on the schematic of
+the second revision. The drifts sum to about 1.5 %, which the nominal Rin
+absorbs (38 to 68 Ohm over the nine points), but sigma(k) over 30 seeds is
+about 1.7 %, so some seeds reach k = 1 and the 30-seed rows stay open.
+
+The conveying mirror runs at 9 uA in 4.5/0.75 pfet_01v8 pairs beside a
+10 uA static source, under 6/0.5 pfet_01v8 cascodes on a replica gate vcq,
+and the CMFB's static sources return the static share at the gain nodes. The
+followers carry 60 uA (24 fingers), Cc is 2.6 pF and Rc res_high_po 2/3.

@@ -7,12 +7,12 @@ from dataclasses import dataclass
 
 CODE_LIMIT = 31
 PROBE_CODES = (-16, 0, 16)
-LSB = 55e-9
+LSB = 70e-9
 
-# the dac bench reads 54.5 to 56.3 nA over corners; the band leaves room for mismatch
+# the dac bench reads 69.1 to 71.5 nA over corners; the band leaves room for mismatch
 SLOPE_BAND = (0.6 * LSB, 1.5 * LSB)
 
-# up and down halves whose steps differ by 5 nA scatter 0.5 LSB about the line
+# up and down halves whose steps differ by 6 nA scatter 0.5 LSB about the line
 SCATTER_LIMIT = 0.5 * LSB
 
 # a step of one code, with up to 1 LSB of differential error at the major carry

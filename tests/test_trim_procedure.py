@@ -10,7 +10,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "production" / "eucaph_trim.py"
 CASES = ROOT / "tests" / "cases"
-LSB = 55e-9
+LSB = 70e-9
 
 
 def load_procedure():
@@ -106,7 +106,7 @@ def test_walk_past_neighbours_at_wide_carry():
 
 @pytest.mark.parametrize(
     "offset, lsb, code",
-    [(-1695e-9, LSB, 31), (1695e-9, LSB, -31), (-1720e-9, 56e-9, 31), (1720e-9, 56e-9, -31)],
+    [(-30.8 * LSB, LSB, 31), (30.8 * LSB, LSB, -31), (-31.3 * LSB, 1.02 * LSB, 31), (31.3 * LSB, 1.02 * LSB, -31)],
 )
 def test_offset_inside_range_end(offset, lsb, code):
     result = procedure.trim(dac(offset, lsb=lsb))
@@ -114,18 +114,18 @@ def test_offset_inside_range_end(offset, lsb, code):
     assert abs(result.reading) < LSB / 2
 
 
-@pytest.mark.parametrize("offset, end_code", [(-1725e-9, 31), (1725e-9, -31)])
+@pytest.mark.parametrize("offset, end_code", [(-(31 * LSB + 20e-9), 31), (31 * LSB + 20e-9, -31)])
 def test_offset_just_outside_by_end_reading(offset, end_code):
     refused = refusal(dac(offset))
     assert isinstance(refused, procedure.OutOfRange)
     assert refused.end_code == end_code
-    assert refused.beyond == pytest.approx(20 / 55)
+    assert refused.beyond == pytest.approx(20e-9 / LSB)
     assert refused.readings[end_code] == pytest.approx(math.copysign(20e-9, offset))
     assert "outside the trim range" in str(refused)
     assert "20.0 nA" in str(refused)
 
 
-@pytest.mark.parametrize("offset, end_code", [(-1760e-9, 31), (1760e-9, -31), (-3e-6, 31)])
+@pytest.mark.parametrize("offset, end_code", [(-32 * LSB, 31), (32 * LSB, -31), (-3e-6, 31)])
 def test_offset_outside_by_solved_code(offset, end_code):
     refused = refusal(dac(offset))
     assert isinstance(refused, procedure.OutOfRange)
@@ -148,7 +148,7 @@ def test_dead_zone_exhausts_walk():
 
 @pytest.mark.parametrize("lsb", [0.5 * LSB, 1.6 * LSB])
 def test_slope_outside_band(lsb):
-    assert "outside 33.0 nA to 82.5 nA" in str(refusal(dac(100e-9, lsb=lsb)))
+    assert "outside 42.0 nA to 105.0 nA" in str(refusal(dac(100e-9, lsb=lsb)))
 
 
 def test_uneven_halves_scatter():
@@ -190,7 +190,7 @@ def test_noise_of_three_lsb_rate():
 
 
 def test_missing_reading():
-    ideal = dac(300e-9)
+    ideal = dac(5.45 * LSB)
     refused = refusal(lambda code: None if code == 16 else ideal(code))
     assert str(refused) == "no reading at code +16"
     assert refused.readings == {-16: ideal(-16), 0: ideal(0), 16: None}
@@ -198,39 +198,39 @@ def test_missing_reading():
 
 @pytest.mark.parametrize("value", [math.nan, math.inf, -math.inf])
 def test_non_finite_reading(value):
-    ideal = dac(300e-9)
+    ideal = dac(5.45 * LSB)
     refused = refusal(lambda code: value if code == 0 else ideal(code))
     assert "code +0" in str(refused)
     assert set(refused.readings) == {-16, 0}
 
 
 def test_non_finite_neighbour():
-    ideal = dac(-700e-9)
+    ideal = dac(-12.73 * LSB)
     refused = refusal(lambda code: math.nan if code == 14 else ideal(code))
     assert "code +14 is nan" in str(refused)
     assert set(refused.readings) == {-16, 0, 16, 12, 13, 14}
 
 
 def test_sign_bit_swapped():
-    ideal = dac(300e-9)
+    ideal = dac(5.45 * LSB)
     assert "not positive" in str(refusal(lambda code: ideal(-code)))
 
 
 def test_sign_swapped_on_one_probe():
-    ideal = dac(300e-9)
+    ideal = dac(5.45 * LSB)
     refused = refusal(lambda code: -ideal(code) if code == 16 else ideal(code))
     assert set(refused.readings) == {-16, 0, 16}
 
 
 @pytest.mark.parametrize("swapped", [-8, -6])
 def test_sign_swapped_on_neighbour(swapped):
-    ideal = dac(400e-9)
+    ideal = dac(7.27 * LSB)
     refused = refusal(lambda code: -ideal(code) if code == swapped else ideal(code))
     assert "step from code" in str(refused)
 
 
 def test_sign_swapped_on_chosen_code_keeps_code():
-    ideal = dac(400e-9)
+    ideal = dac(7.27 * LSB)
     result = procedure.trim(lambda code: -ideal(code) if code == -7 else ideal(code))
     assert result.code == -7
 
@@ -240,19 +240,19 @@ def test_stuck_reading():
 
 
 def test_reading_stuck_at_previous():
-    ideal = dac(250e-9)
+    ideal = dac(4.55 * LSB)
     refused = refusal(lambda code: ideal(0) if code == 16 else ideal(code))
     assert set(refused.readings) == {-16, 0, 16}
 
 
 @pytest.mark.parametrize("scale", [1e9, 1e6, 1e-3])
 def test_wrong_unit(scale):
-    ideal = dac(-400e-9)
+    ideal = dac(-7.27 * LSB)
     assert "slope" in str(refusal(lambda code: scale * ideal(code)))
 
 
 def test_wrong_unit_on_one_reading():
-    ideal = dac(-400e-9)
+    ideal = dac(-7.27 * LSB)
     refusal(lambda code: 1e9 * ideal(code) if code == 0 else ideal(code))
 
 

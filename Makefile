@@ -26,7 +26,7 @@ trimdac:
 	python3 circuit/gen_trimdac.py
 
 # raw offset at iout, device by device of the schematic, at typical
-offset-budget:
+offset-budget: layout
 	signoff sim $(CONFIG) offset_budget --corner tt_1v80_27C --samples 0 -j 1 --schematic
 
 PDK_ROOT ?= /opt/pdk

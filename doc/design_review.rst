@@ -267,8 +267,8 @@ pending list of the sign-off configuration.
      - serious
      - M1's drain sits on a flipped follower at a fixed level, and the static
        sink and m3's share are folded from units of M1's source; the nominal
-       Rin stays 38 to 68 Ohm on the schematic at 1.71 to 1.89 V at every
-       corner.
+       Rin stays 38 to 68 Ohm on the schematic and 42 to 77 Ohm on the
+       extraction (commit 6c3a033) at 1.71 to 1.89 V at every corner.
      - rin (rin_p, rin_n, rin_p_positive, rin_n_positive at three supplies)
    * - D3
      - The square wave overshot by 34 % at tt (datasheet) and 36 % at ff 85 C
@@ -292,9 +292,9 @@ pending list of the sign-off configuration.
    * - D6
      - The gain had 0.27 dB to spare at ss and f-90 0.03 % at ff.
      - moderate
-     - The replica-biased conveying cascodes added 0.5 dB at ss; the input
-       cells took some back (75.15 dB at ss on the schematic). f-90 moved to
-       -1.54 % at ff.
+     - The replica-biased conveying cascodes added 0.5 dB at ss and the input
+       cells took it back: 75.16 dB at ss on the extraction (commit 6c3a033).
+       f-90 is -1.90 % at ff there, so both margins stay thin.
      - openloop (gain), ac (allpass_f90)
    * - D7
      - About 160 fF of wiring on each sensing line and 100 fF on the output

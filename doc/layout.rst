@@ -29,7 +29,7 @@ units) has a tap column on each side, because the strips above and below it
 do not reach its middle within the 15 um latch-up distance. The two MIM
 capacitors stand in a column of their own beside the trunks, with both plates
 brought out on metal4. Every port and the nets gp, gn, sp and sn are labelled
-on their metal3 trunks in the top cell. The cell measures 579.8 um by
+on their metal3 trunks in the top cell. The cell measures 582.8 um by
 242.5 um. Its width is set by the sensing row, where the 72 units of the
 static sinks (1.5/4 each) alone take about 340 um.
 
@@ -69,6 +69,12 @@ sensing, static and diode rows through their trunks.
      - 42.3, 33.6
    * - gp, gn
      - 161.2, 160.0
+
+The sensing lines and the conveying and pp gate lines are under the 40 fF that
+the second revision allowed; pn carries 42.3 fF, of which about 28 fF is the
+metal of the device generators. These figures were read from the extraction
+of the drawing with 33 um square capacitors, before Cc was raised to 36 um
+square, which touches only the capacitor column.
 
 Matching
 --------
@@ -120,7 +126,7 @@ extraction at the three corners, and a planted wrong connection
 signoff/eucaph.toml the core carries the same layout, so every bench of the
 section simulates the extraction.
 
-With the second revision of the input cells this configuration ended SIGNOFF
-PASS, with the core gain at 77.5, 75.2 and 76.1 dB at tt, ss and ff on the
+On the drawing of the second revision (the core of commit 6c3a033) this
+configuration ended SIGNOFF PASS, with the core gain at 77.5, 75.2 and 76.1 dB at tt, ss and ff on the
 extraction. The schematic gives 75.2 dB at ss as well, so the drawing costs
 no gain there.

@@ -394,3 +394,35 @@ The conveying mirror runs at 9 uA in 4.5/0.75 pfet_01v8 pairs beside a
 10 uA static source, under 6/0.5 pfet_01v8 cascodes on a replica gate vcq,
 and the CMFB's static sources return the static share at the gain nodes. The
 followers carry 60 uA (24 fingers), Cc is 2.6 pF and Rc res_high_po 2/3.
+
+.. list-table:: Lag at 37 MHz on the extraction (poles bench, commit 6c3a033), tt / ss / ff
+   :header-rows: 1
+
+   * - stage
+     - lag
+     - budget
+   * - p and sensing line d1p
+     - 31.3 / 25.1 / 36.6 deg; v(d1p) peaks 2.7 / 2.9 / 2.5 dB at 58 / 66 / 52 MHz
+     - 8 deg, under 1 dB
+   * - conveying mirror e2p
+     - 15.3 / 15.5 / 15.7 deg
+     - 6 deg
+   * - gain node with Cc and Rc
+     - -4.8 / -9.1 / 0.4 deg
+     - 5 deg
+   * - follower sn
+     - 7.4 / 6.6 / 8.3 deg
+     - 5 deg
+   * - outn, both branches (PMOS line pn within it)
+     - 14.2 / 13.0 / 15.3 deg (29.0 / 22.9 / 34.9)
+     - 6 deg
+   * - whole loop, phase at 37 MHz
+     - -152 / -139 / -165 deg
+     -
+
+The non-dominant stages lag 51 to 76 degrees at 37 MHz against the 30 that
+the plan allowed, so the crossover stays at 16 to 19 MHz, where the loop
+bench gives 60.5 to 68.5 degrees of phase margin and 6.2 to 7.0 dB of gain
+margin. The input's resonance (M1's gate capacitance over the two gm, with
+the capacitance at inp) is the largest single term, and the extraction moved
+its peak from 83 to 105 MHz on the schematic down to 52 to 66 MHz.

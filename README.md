@@ -26,7 +26,7 @@ cell that pulls the input resistance toward zero while keeping it positive. A
 | iout | current out | section output, into the next section's iin |
 | ibias | current in | 10 uA bias current, sourced into the pin from vdd |
 | trim5 | logic in | sign: 0 adds current at n (iout rises), 1 at p (iout falls) |
-| trim4 to trim0 | logic in | magnitude, 16, 8, 4, 2, 1 LSB of 55 nA |
+| trim4 to trim0 | logic in | magnitude, 16, 8, 4, 2, 1 LSB of 70 nA |
 | vdd, vss | supply | 1.71 to 1.89 V, -40 to 85 C |
 
 The circuit is hand-written SPICE, one block a file in circuit/; the trim DAC's
@@ -42,60 +42,63 @@ The core is drawn (doc/layout.rst), and every row below is signed off on its
 C-only extraction, with the bias block, the trim DAC and the all-pass R and C
 as schematics.
 
-![The drawn core, 247.2 um by 204.1 um](doc/layout.png)
+![The drawn core, 582.8 um by 242.5 um](doc/layout.png)
 
 Each cell gives tt / ss / ff (tt 1.8 V 27 C, ss 1.71 V -40 C with high R and
 C, ff 1.89 V 85 C with low R and C). The extracted and model columns come from
-the sign-off run that `.ci/run` made on a fresh clone of commit b38e24d
-(37 min 55 s on 8 cores beside the datasheet's runs, SIGNOFF OPEN); rows with samples ran 30 fixed seeds
-at each of their corners, and their cells give the least and greatest seed.
-The model column is printed by the model bench in that run (model/eucaph_model.py
-fed by its own block runs at each corner). The schematic column comes from
-`signoff sim signoff/eucaph.toml ... --schematic --samples 0`: the rin and
-openloop rows on commit b38e24d, whose benches give each core its own bias,
-and the others on the circuits of commit 6da16d7 (run before mult was written
-beside m, which moves only the mismatch), whose schematics give the drawn
-fingers but no wiring. The schematic column holds no mismatch rows.
+`signoff run signoff/eucaph.toml` on the circuits and drawing of commit
+6c3a033 (the second revision; 40 min 31 s on 8 cores). The input-resistance
+rows run at 1.71, 1.8 and 1.89 V at each corner, and their cells give the
+least and greatest of the three; rows with samples ran 30 fixed seeds at each
+of their corners, and their cells give the least and greatest seed. The model
+column is printed by the model bench in that run. Schematic figures of the
+second revision are in Design failures (doc/failures.rst).
 
-| row | limit | schematic | extracted | model | state |
-|---|---|---|---|---|---|
-| function_tt (tran, % of pk-pk) | <= 3 | 0.929 / - / - | 1.26 / - / - | - | met |
-| function (tran, % of pk-pk) | <= 3 | 0.929 / 1.34 / 0.972 | 1.26 / 0.996 / 1.87 | - | met |
-| gain (openloop, dB) | >= 75 | 78.8 / 75.3 / 77.6 | 78.8 / 75.3 / 77.6 | - | met |
-| gbw (openloop, MHz) | >= 30 | 18.8 / 20.5 / 17.7 | 16.3 / 17.9 / 15.2 | - | pending |
-| rin_p (rin, Ohm at 10 kHz) | 10 to 100 | 25.9 / 66.8 / 64.5 | 22.4 / 64.2 / 60.6 | - | met |
-| rin_n (rin, Ohm at 10 kHz) | 10 to 100 | 29.8 / 72.0 / 82.5 | 40.2 / 79.3 / 94.2 | - | met |
-| rin_p_positive (smallest, 1 Hz to 1 GHz, Ohm) | >= 0 | 24.9 / 66.5 / 64.0 | 22.0 / 63.8 / 60.1 | - | met |
-| rin_n_positive (smallest, 1 Hz to 1 GHz, Ohm) | >= 0 | 27.9 / 69.4 / 73.5 | 27.5 / 69.0 / 73.0 | - | met |
-| rin_p_mismatch (30 seeds, Ohm) | 10 to 100 | - / - / - | -4.07 to 55.3 / 26.5 to 115.3 / 23.3 to 91.6 | - | pending |
-| rin_n_mismatch (30 seeds, Ohm) | 10 to 100 | - / - / - | 19.6 to 73.9 / 47.5 to 121.6 / 71.3 to 135.1 | - | pending |
-| phase_margin (loop, deg) | >= 55 | 72.7 / 78.4 / 67.4 | 62.2 / 67.8 / 57.2 | - | met |
-| cmfb_phase_margin (cmfb, deg) | >= 45 | 90.3 / 91.1 / 90.2 | 88.3 / 89.3 / 87.9 | - | met |
-| startup (startup, us) | <= 20 | 2.79 / 4.47 / 1.09 | 2.89 / 4.57 / 1.17 | - | met |
-| power (startup, mW) | <= 1.3 | 0.909 / - / - | 0.909 / - / - | - | met |
-| offset_untrimmed (trim, 30 seeds, nA) | printed | - / - / - | -1653 to 1384 / - / - | - | printed |
-| offset_trimmed (trim, 30 seeds, nA) | <= 40 | - / - / - | 2.84 to 28.3 / - / - | bound 27.9 / 27.4 / 28.2 | met |
-| trim_range (trim, 30 seeds, nA) | >= 1200 | - / - / - | 1642 to 1786 / - / - | 1727 / 1695 / 1750 | met |
-| dac_monotonic (dac, smallest step, nA) | > 0 | 55.5 / 54.5 / 56.3 | 55.5 / 54.5 / 56.3 | - | met |
-| dac_monotonic_mismatch (30 seeds, nA) | > 0 | - / - / - | 48.6 to 56.6 / - / - | - | met |
-| allpass_f90 (ac, %) | -2 to 2 | -1.28 / -0.974 / -1.65 | -1.51 / -1.15 / -1.97 | -1.50 / -1.13 / -1.99 | met |
-| allpass_flatness (ac, dB) | <= 0.3 | 0.147 / 0.138 / 0.158 | 0.157 / 0.148 / 0.170 | 0.157 / 0.145 / 0.169 | met |
-| model_agreement (model, %) | <= 1 | - / - / - | - / - / - | 0.010 / 0.018 / 0.024 | met |
-| rout (stretch, Mohm) | >= 10 | 17.5 / 17.4 / 15.9 | 17.5 / 17.4 / 15.9 | - | met |
-| offset_drift (stretch, trim, 30 seeds, nA) | <= 40 | - / - / - | 10.2 to 303.1 / - / - | - | missed |
-| headroom (project, smallest Vds - Vdsat, mV) | >= 0 | 79.1 / 43.1 / 54.5 | 79.1 / 45.0 / 54.5 | - | met |
-| gain_margin (project, loop, dB) | >= 10 | 6.02 / 5.46 / 6.83 | 6.78 / 6.44 / 6.96 | - | pending |
-| window_error (project, DC iin +-5 uA, % of 10 uA) | <= 3 | 0.137 / 0.164 / 0.148 | 0.137 / 0.164 / 0.148 | - | met |
-| window_saturation (project, every core device, mV) | >= 0 | 77.5 / 27.4 / 52.7 | 77.5 / 29.5 / 52.8 | - | met |
+| row | limit | extracted | model | state |
+|---|---|---|---|---|
+| function_tt (tran, % of pk-pk) | <= 3 | 1.00 / - / - | - | met |
+| function (tran, % of pk-pk) | <= 3 | 1.00 / 1.02 / 1.05 | - | met |
+| gain (openloop, dB) | >= 75 | 77.5 / 75.2 / 76.1 | - | met |
+| gbw (openloop, MHz) | >= 30 | 16.5 / 17.9 / 15.5 | - | pending |
+| rin_p (rin, Ohm at 10 kHz, 1.71 to 1.89 V) | 10 to 100 | 52.2 to 55.2 / 42.1 to 45.2 / 72.3 to 75.9 | - | met |
+| rin_n (rin, Ohm at 10 kHz, 1.71 to 1.89 V) | 10 to 100 | 64.1 to 67.6 / 45.9 to 52.2 / 71.6 to 77.1 | - | met |
+| rin_p_positive (smallest, 1 Hz to 1 GHz, Ohm) | >= 0 | 49.6 to 49.9 / 32.4 to 38.5 / 66.6 to 67.7 | - | met |
+| rin_n_positive (smallest, 1 Hz to 1 GHz, Ohm) | >= 0 | 53.3 to 53.7 / 38.7 to 43.6 / 66.6 to 67.7 | - | met |
+| rin_p_mismatch (30 seeds, Ohm) | 10 to 100 | 30.9 to 83.1 / 18.1 to 74.8 / 52.3 to 129.1 | - | pending |
+| rin_n_mismatch (30 seeds, Ohm) | 10 to 100 | 11.9 to 96.0 / -181.6 to 85.7 / 27.0 to 97.3 | - | pending |
+| phase_margin (loop, deg) | >= 55 | 64.3 / 68.5 / 60.5 | - | met |
+| cmfb_phase_margin (cmfb, deg) | >= 45 | 89.2 / 90.1 / 89.1 | - | met |
+| startup (startup, us) | <= 20 | 0.13 / 1.17 / 0 | - | met |
+| power (startup, mW) | <= 1.3 | 1.28 / - / - | - | met |
+| offset_untrimmed (trim, 30 seeds, nA) | printed | -2098 to 1544 / - / - | - | printed |
+| offset_trimmed (trim, 30 seeds, nA) | <= 40 | 0.70 to 33.5 / - / - | - | met |
+| trim_range (trim, 30 seeds, nA) | >= 1200 | 2053 to 2268 / - / - | - | met |
+| dac_monotonic (dac, smallest step, nA) | > 0 | 70.5 / 69.1 / 71.5 | - | met |
+| dac_monotonic_mismatch (30 seeds, nA) | > 0 | 62.6 to 70.1 / - / - | - | met |
+| allpass_f90 (ac, %) | -2 to 2 | -1.46 / -1.13 / -1.90 | -1.42 / -1.07 / -1.82 | met |
+| allpass_flatness (ac, dB) | <= 0.3 | 0.163 / 0.164 / 0.173 | - | met |
+| model_agreement (model, %) | <= 1 | - / - / - | 0.042 / 0.061 / 0.079 | met |
+| rout (stretch, Mohm) | >= 10 | 21.3 / 20.7 / 18.7 | - | met |
+| offset_drift (stretch, trim, 30 seeds, nA) | <= 40 | 5.83 to 300.0 / - / - | - | missed |
+| headroom (project, smallest Vds - Vdsat, mV) | >= 0 | 74.4 / 43.4 / 51.0 | - | met |
+| gain_margin (project, loop, dB) | >= 10 | 6.81 / 6.22 / 7.04 | - | pending |
+| window_error (project, DC iin +-5 uA, % of 10 uA) | <= 3 | 0.133 / 0.159 / 0.152 | - | met |
+| window_saturation (project, every core device, mV) | >= 0 | 73.0 / 28.9 / 49.5 | - | met |
 
-The model's trimmed offset is its bound, half of the largest step of the DAC's
-block run, and its trim range is 31 of that run's LSB. The schematic columns of
-gbw, phase_margin and gain_margin show what the extraction costs: the wiring
-adds about 160 fF to each sensing line and 100 fF to the output stage's pmos
-gate line (Design failures, phase margin of the drawn core at ff). The openloop
-bench also prints the common-mode gain, I(outn) for equal currents into both
-inputs. On the extraction it is -40.8 and -27.3 dB at 159 kHz and 1 MHz at tt,
--36.8 and -27.5 dB at ss, and -39.3 and -26.8 dB at ff.
+The dac bench now holds the DAC with its own bias and both outputs at the
+input level, and the trim bench drives the DAC through the core. The LSB is
+70 nA, so that the range covers the raw offset of every seed (the largest,
+seed 25, reads -2098 nA). The sign-off tool's notes and values file call
+these rows "schematic", because the limits file is of the models kind; the
+core's netlist in that run is its extraction
+(build/signoff/eucaph/netlists/eucaph_core.spice).
+
+The tran bench prints the square wave's overshoot, 24.1 / 25.3 / 31.1 % in
+the same run, against the second revision's 15 % target, which is not met;
+the ff corner at 1.71 V is in doc/crossings.rst. The openloop bench also prints the common-mode gain, I(outn) for equal
+currents into both inputs. On the extraction it is -37.7 and -29.7 dB at
+159 kHz and 1 MHz at tt, -30.8 and -27.7 dB at ss, and -44.8 and -30.2 dB at
+ff; the plan's -40 dB at 159 kHz is met only at ff.
 
 ### Model
 
@@ -119,41 +122,48 @@ signoff/eucaph.toml model` at each corner):
 The fault's sign-off entry fails allpass_f90, which the transistors miss at
 every corner with it.
 
-In the sign-off run on commit b38e24d (extracted core), the model bench's
+In the sign-off run on commit 6c3a033 (extracted core), the model bench's
 .noise run of the section (Sparse 1.3 solver, as KLU gives no noise) gives an
-output noise at iout of 16.95 / 17.58 / 16.53 pA/sqrt(Hz) at 159.15 kHz and 16.43 / 16.90 /
-16.17 nA rms from 1 kHz to 1 MHz; the 50 kOhm resistor's share is 0.81 / 0.75
-/ 0.82 pA/sqrt(Hz), within 0.7 % of its 4kT/R current noise through
-2 sC/(G + sC).
+output noise at iout of 22.56 / 22.56 / 22.62 pA/sqrt(Hz) at 159.15 kHz and
+21.99 / 21.85 / 22.22 nA rms from 1 kHz to 1 MHz, against 16.95 / 17.58 /
+16.53 pA/sqrt(Hz) before the second revision (run on commit b38e24d), because
+the input cells gained the fold, the follower's feed and a larger static
+sink; the 50 kOhm resistor's share is 0.81 / 0.75 / 0.82 pA/sqrt(Hz), within
+0.7 % of its 4kT/R current noise through 2 sC/(G + sC).
 
 The crossings of the ranges (supply and temperature corners crossed, and the
-passive corners swapped) were run on the schematic of commit 9d2646f and are
-in doc/crossings.rst; two of them miss and are listed.
+passive corners swapped) were run on the drawn core of commit 6c3a033 and are
+in doc/crossings.rst; the output window at ff 85 C, 1.89 V with high R and C
+misses (-28.4 mV) and is listed.
 
 ### Raw offset
 
 The trim bench, which runs the production trim procedure with ngspice as the
-tester, gives a raw offset at iout of -1653 to 1384 nA over the 30 seeds
-(sigma 686 nA) on the extraction in the sign-off run on commit b38e24d, against
-0.45 uA in the plan's budget, and trims every seed to 28.3 nA or less. The offset budget bench (`make
-offset-budget`, schematic of commit 6da16d7 at tt, kit mismatch) steps every
+tester, gives a raw offset at iout of -2098 to 1544 nA over the 30 seeds
+(sample sigma 886 nA) on the extraction in the sign-off run on commit 6c3a033,
+against 0.65 uA in the second revision's plan, and trims every seed to 33.5 nA
+or less with the 70 nA LSB. The offset budget bench (`make offset-budget`,
+schematic of commit 4f43f62 at tt, kit mismatch; the later commits change
+only Cc and the DAC's reference, which do not enter at code 0) steps every
 device by its one-sigma threshold mismatch and gives these terms,
 root-sum-square within each block:
 
-| block | sigma at iout, nA | plan |
+| block | sigma at iout, nA | before the second revision |
 |---|---|---|
-| input p cell (sensing diode, sources, static sink) | 286 | 350 for the input cells with their mirrors |
-| input n cell | 287 | |
-| conveying mirrors | 362 | |
-| outn half | 321 | 150 for the on copy |
-| outc copy | 319 | |
-| CMFB | 72 | 200 for all others |
-| bias, output reference, outp half, DAC at code 0 | under 1 | 50 for the DAC |
-| total, root-sum-square | 711 | 450 |
+| input p cell (source units, follower feed, shunt, fold, static sink) | 364 | 286 |
+| input n cell | 364 | 287 |
+| conveying mirrors | 321 | 362 |
+| outn half | 324 | 321 |
+| outc copy | 323 | 319 |
+| CMFB | 67 | 72 |
+| bias, output reference, outp half, DAC at code 0 | under 1 | under 1 |
+| total, root-sum-square | 763 | 711 |
 
-The outn and outc halves copy their current in weak inversion, so 0.15 uA
-would need many times their gate area and would pull the output poles into the
-loop's crossover (Design failures, raw offset twice its budget).
+The cells' terms grew with the fold, whose diode and units carry their error
+into the 55 uA static sink (Design failures, input resistance over the supply
+range). The outn and outc halves copy their current in weak inversion, so
+0.15 uA each would need many times their gate area and would pull the output
+poles into the loop's crossover.
 
 ### Open items
 

@@ -18,7 +18,7 @@ the output offset current in production.
 | iout | current out | section output, into the next section's iin |
 | ibias | current in | 10 uA bias current, sourced into the pin from vdd |
 | trim5 | logic in | sign: 0 adds current at n (iout rises), 1 at p (iout falls) |
-| trim4 to trim0 | logic in | magnitude, 16, 8, 4, 2 and 1 LSB of about 55 nA |
+| trim4 to trim0 | logic in | magnitude, 16, 8, 4, 2 and 1 LSB of about 70 nA |
 | vdd, vss | supply | |
 
 Logic levels are 0 and vdd. The code is held static in operation.
@@ -41,47 +41,47 @@ slow process at 1.71 V and -40 C with high R and C, and ff is fast process at
 1.89 V and 85 C with low R and C. The core (input stage, output stage, CMFB,
 Cc and Rc) is simulated from its drawn layout's C-only extraction, with the
 bias block, the DAC and the all-pass R and C as schematics. Every figure marked
-extracted or model comes from the sign-off run that `.ci/run` made on a fresh
-clone of commit b38e24d (run S below). Rows with 30 seeds give the least and
-greatest seed.
+extracted or model comes from `signoff run signoff/eucaph.toml` on the
+circuits and drawing of commit 6c3a033 (run S below). Rows with 30 seeds give
+the least and greatest seed, and the input resistance at 10 kHz gives the
+least and greatest over 1.71, 1.8 and 1.89 V at each corner.
 
 | parameter | conditions | tt / ss / ff | unit | source |
 |---|---|---|---|---|
 | f0 = 1/(2 pi R C) | kit R and C at the corner | 159.2 / 130.3 / 201.2 | kHz | extracted (ac) |
-| -90 degree frequency, error from f0 | into a second section | -1.51 / -1.15 / -1.97 | % | extracted (ac) |
-| magnitude deviation | 1 kHz to 1 MHz | 0.157 / 0.148 / 0.170 | dB | extracted (ac) |
-| sine and square wave error | 10 uA pk-pk, 159 kHz sine, 1 MHz square | 1.26 / 0.996 / 1.87 | % of pk-pk | extracted (tran) |
-| open-loop current gain | I(outn)/(I(p) - I(n)) at 10 Hz | 78.8 / 75.3 / 77.6 | dB | extracted (openloop) |
-| gain-bandwidth product | | 16.3 / 17.9 / 15.2 | MHz | extracted (openloop) |
-| phase margin | unity current feedback, as in the section | 62.2 / 67.8 / 57.2 | deg | extracted (loop) |
-| gain margin | | 6.8 / 6.4 / 7.0 | dB | extracted (loop) |
-| CMFB phase margin | | 88.3 / 89.3 / 87.9 | deg | extracted (cmfb) |
-| input resistance at p | 10 kHz | 22.4 / 64.2 / 60.6 | Ohm | extracted (rin) |
-| input resistance at n | 10 kHz | 40.2 / 79.3 / 94.2 | Ohm | extracted (rin) |
-| input resistance at p, 30 seeds | 10 kHz | -4.07 to 55.3 / 26.5 to 115.3 / 23.3 to 91.6 | Ohm | extracted (rin) |
-| input resistance at n, 30 seeds | 10 kHz | 19.6 to 73.9 / 47.5 to 121.6 / 71.3 to 135.1 | Ohm | extracted (rin) |
-| output resistance, smallest output | 10 Hz | 17.5 / 17.4 / 15.9 | MOhm | extracted (rout) |
-| output noise at iout | 159.15 kHz | 16.95 / 17.58 / 16.53 | pA/sqrt(Hz) | extracted (.noise in the model bench) |
-| output noise at iout | 1 kHz to 1 MHz | 16.43 / 16.90 / 16.17 | nA rms | extracted (.noise in the model bench) |
-| DC transfer error | iin -5 to +5 uA into a second section | 0.137 / 0.164 / 0.148 | % of 10 uA | extracted (window) |
-| start-up time | supply and ibias together | 2.89 / 4.57 / 1.17 | us | extracted (startup) |
-| supply power | input idle, ibias included | 0.909 / - / - | mW | extracted (startup) |
-| DAC LSB | codes -31 to +31 | 55.7 / 54.7 / 56.4 | nA | schematic (model bench) |
+| -90 degree frequency, error from f0 | into a second section | -1.46 / -1.13 / -1.90 | % | extracted (ac) |
+| magnitude deviation | 1 kHz to 1 MHz | 0.163 / 0.164 / 0.173 | dB | extracted (ac) |
+| sine and square wave error | 10 uA pk-pk, 159 kHz sine, 1 MHz square | 1.00 / 1.02 / 1.05 | % of pk-pk | extracted (tran) |
+| open-loop current gain | I(outn)/(I(p) - I(n)) at 10 Hz | 77.5 / 75.2 / 76.1 | dB | extracted (openloop) |
+| gain-bandwidth product | | 16.5 / 17.9 / 15.5 | MHz | extracted (openloop) |
+| phase margin | unity current feedback, as in the section | 64.3 / 68.5 / 60.5 | deg | extracted (loop) |
+| gain margin | | 6.8 / 6.2 / 7.0 | dB | extracted (loop) |
+| CMFB phase margin | | 89.2 / 90.1 / 89.1 | deg | extracted (cmfb) |
+| input resistance at p | 10 kHz, 1.71 to 1.89 V | 52.2 to 55.2 / 42.1 to 45.2 / 72.3 to 75.9 | Ohm | extracted (rin) |
+| input resistance at n | 10 kHz, 1.71 to 1.89 V | 64.1 to 67.6 / 45.9 to 52.2 / 71.6 to 77.1 | Ohm | extracted (rin) |
+| input resistance at p, 30 seeds | 10 kHz | 30.9 to 83.1 / 18.1 to 74.8 / 52.3 to 129.1 | Ohm | extracted (rin) |
+| input resistance at n, 30 seeds | 10 kHz | 11.9 to 96.0 / -181.6 to 85.7 / 27.0 to 97.3 | Ohm | extracted (rin) |
+| output resistance, smallest output | 10 Hz | 21.3 / 20.7 / 18.7 | MOhm | extracted (rout) |
+| output noise at iout | 159.15 kHz | 22.56 / 22.56 / 22.62 | pA/sqrt(Hz) | extracted (.noise in the model bench) |
+| output noise at iout | 1 kHz to 1 MHz | 21.99 / 21.85 / 22.22 | nA rms | extracted (.noise in the model bench) |
+| DC transfer error | iin -5 to +5 uA into a second section | 0.133 / 0.159 / 0.152 | % of 10 uA | extracted (window) |
+| start-up time | supply and ibias together | 0.13 / 1.17 / 0 | us | extracted (startup) |
+| supply power | input idle, ibias included | 1.28 / - / - | mW | extracted (startup) |
+| DAC LSB | codes -31 to +31 | 70.5 / 69.1 / 71.5 | nA | schematic (dac) |
 
-The input resistances miss the specification's 10 to 100 Ohm over 30 seeds on
-some seeds (up to 135.1 Ohm at n at ff, and -4.07 Ohm at p at tt, which is a
-negative input resistance). The gain-bandwidth product misses its 30 MHz at
-every corner and the gain margin the project's 10 dB. These rows are open, and
-signoff/pending gives each with its figure. The output noise is dominated by
-the input cells' sensing diodes and their static sinks (flicker and
-channel noise), about 4 pA/sqrt(Hz) from each of the diodes' eight fingers at
-tt in the list of generators of the model bench's noise log (read in the
-sign-off run on a fresh clone of commit f27602a, whose circuits are run S's). The 50 kOhm resistor adds 0.81 pA/sqrt(Hz)
-at tt, within 0.7 % of its 4kT/R current noise times 2 sC/(G + sC).
+The input resistance misses the specification's 10 to 100 Ohm over 30 seeds
+on five of 180 seeds (up to 129.1 Ohm at p at ff, and -181.6 Ohm at n at ss,
+which is a negative input resistance). The gain-bandwidth product misses its
+30 MHz at every corner and the gain margin the project's 10 dB. These rows
+are open, and signoff/pending gives each with its figure. The square wave
+overshoots by 24.1 / 25.3 / 31.1 % (tran, run S), against the plan's 15 %. The output noise rose
+from about 17 pA/sqrt(Hz) before the second revision (run on commit b38e24d),
+because the input cells gained a fold, a follower's feed and a larger static
+sink. The 50 kOhm resistor adds 0.81 pA/sqrt(Hz) at tt, within 0.7 % of its
+4kT/R current noise times 2 sC/(G + sC).
 
 The plots are drawn by doc/plots.py (`make datasheet`) from its own runs of
-the ac, loop, tran and trim benches on a fresh clone of commit b38e24d, which
-read the same figures as run S.
+the ac, loop, tran and trim benches on the circuits and drawing of run S.
 
 ![All-pass magnitude and phase at the three corners](datasheet_allpass.png)
 
@@ -97,17 +97,18 @@ code sees the same mismatch draw. In run S:
 
 | figure | 30 seeds at tt | limit |
 |---|---|---|
-| offset at iout before trim (code 0) | -1653 to 1384 nA | printed |
-| offset at iout after trim | 2.84 to 28.3 nA | at most 40 nA |
-| trim range, the smaller side of codes -31 and +31 | 1642 to 1786 nA | at least 1200 nA |
-| drift after trim, 27 C to -40 C and 85 C | up to 303 nA, 25 of 30 seeds over 40 | 40 nA (stretch, missed) |
+| offset at iout before trim (code 0) | -2098 to 1544 nA | printed |
+| offset at iout after trim | 0.70 to 33.5 nA | at most 40 nA |
+| trim range, the smaller side of codes -31 and +31 | 2053 to 2268 nA | at least 1200 nA |
+| drift after trim, 27 C to -40 C and 85 C | up to 300 nA, 25 of 30 seeds over 40 | 40 nA (stretch, missed) |
 
-The raw offset's sigma is 0.69 uA over these seeds. The offset budget bench
-(`make offset-budget`, on the schematic of commit 6da16d7 at tt) puts 0.29 uA on each input
-cell, 0.36 uA on the conveying mirrors and 0.32 uA on each of the outn half
-and the outc copy. The
-trimmed offset holds, but the offset follows temperature, so a part trimmed
-at 27 C drifts by several LSB at the ends of the range.
+The raw offset's sample sigma is 0.89 uA over these seeds, so the LSB is
+70 nA and the range covers the largest seed (-2098 nA). The offset budget bench
+(`make offset-budget`, on the schematic of commit 4f43f62 at tt) puts 0.36 uA
+on each input cell, 0.32 uA on the conveying mirrors and 0.32 uA on each of
+the outn half and the outc copy. The trimmed offset holds, but the offset
+follows temperature, so a part trimmed at 27 C drifts by several LSB at the
+ends of the range.
 
 ![Offset before and after trim, 30 seeds at tt](datasheet_offset.png)
 
@@ -118,7 +119,7 @@ offset current at iout with the input idle and the next section as load.
 
 1. Measure at codes -16, 0 and +16 and fit a line by least squares.
 2. Refuse the part if the slope is not positive, lies outside 0.6 to 1.5 times
-   55 nA a code, the three readings are not monotonic, or they scatter about
+   70 nA a code, the three readings are not monotonic, or they scatter about
    the line by more than 0.5 LSB.
 3. Solve the line for the code that nulls the offset. A solved code beyond
    +-31 refuses the part as out of range, and says by how much.
@@ -159,13 +160,13 @@ agreement. In run S:
 
 | figure | tt / ss / ff | source |
 |---|---|---|
-| -90 degree frequency, model | 156.83 / 128.79 / 197.23 kHz | model |
-| -90 degree frequency, transistors | 156.81 / 128.77 / 197.28 kHz | extracted |
-| agreement | 0.010 / 0.018 / 0.024 % (limit 1 %) | model |
-| magnitude deviation, 1 kHz to 1 MHz | 0.157 / 0.145 / 0.169 dB | model |
-| -90 degree frequency over the kit's R and C corners | 123.8 to 206.1 / 128.8 to 214.6 / 118.4 to 197.2 kHz | model |
+| -90 degree frequency, model | 156.96 / 128.88 / 197.58 kHz | model |
+| -90 degree frequency, transistors | 156.89 / 128.80 / 197.42 kHz | extracted |
+| agreement | 0.042 / 0.061 / 0.079 % (limit 1 %) | model |
+| magnitude deviation, 1 kHz to 1 MHz | 0.146 / 0.136 / 0.158 dB | model |
+| -90 degree frequency over the kit's R and C corners | 123.8 to 206.3 / 128.9 to 214.8 / 118.6 to 197.6 kHz | model |
 | node X capacitance beside C (source excluded) | 58.2 / 59.9 / 56.6 fF | model, from the kit's R and C and the section's wire load |
-| trimmed offset bound, half the largest DAC step | 27.9 / 27.4 / 28.2 nA | model, from the DAC's block run |
+| trimmed offset bound, half the largest DAC step | 35.3 / 34.6 / 35.8 nA | model, from the DAC's block run |
 
 The spread over R and C is the model's answer with the corner's own core and
 the kit's resistor and capacitor at typical and at each of their four
@@ -174,6 +175,6 @@ product (about f0/GBW) and from node X's capacitance.
 
 ## Layout
 
-![The drawn core, 247.2 um by 204.1 um](layout.png)
+![The drawn core, 582.8 um by 242.5 um](layout.png)
 
 The core's layout is described in the layout notes (doc/layout.rst).

@@ -395,7 +395,8 @@ to 0.11 over 1.71 to 1.89 V (Loop path, poles and offset, input cell budget).
    Ohm at p and 39.4 to 67.6 at n at the nine points; peaking 2.4 to 2.8 dB;
    each cell's offset term 364 nA. This is the cell as built.
 
-The nominal rows are met on the schematic. The input's peaking is the
+The nominal rows are met on the schematic, and on the extraction (42.1 to
+77.1 Ohm over the nine points in the sign-off run on commit 6c3a033). The input's peaking is the
 resonance of its inductance (M1's gate capacitance over gm1 times the level
 shift's gm, about 4.7 uH by hand) with the capacitance at inp, not a pole of
 the sensing line alone.
@@ -444,3 +445,17 @@ the corners on the schematic; the ss low-C crossing gives 63.1 degrees and
 37 MHz crossover allows: the sensing line 19 to 27, the conveying mirror 11,
 the output path 12 to 14 (its PMOS line 21 to 30), the follower 6 to 7.
 gbw and gain_margin stay pending with the figures of the sign-off run.
+
+Trim range short of the raw offset
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the second revision's input cells, seed 25 of the trim bench read a raw
+offset of -2098 nA on the extraction, beyond the 1705 nA that 31 codes of
+55 nA reach, so that seed could not be trimmed (a first sign-off run on the circuits of
+commit 1a19b80, stopped before its end). The cells' offset terms grew from 286 to
+364 nA each with the fold. The DAC's reference copy in the bias block went
+from l = 11.85 to l = 9.3, which gives 70.5 / 69.1 / 71.5 nA a code at tt /
+ss / ff (dac bench), and the production procedure's LSB went to 70 nA. Every
+seed is now trimmed to 33.5 nA or less, against a bound of half the largest
+step (35.3 nA at tt in the model bench).
+

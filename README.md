@@ -88,14 +88,17 @@ second revision are in Design failures (doc/failures.rst).
 The dac bench now holds the DAC with its own bias and both outputs at the
 input level, and the trim bench drives the DAC through the core. The LSB is
 70 nA, so that the range covers the raw offset of every seed (the largest,
-seed 25, reads -2098 nA). The sign-off tool's notes and values file call
-these rows "schematic", because the limits file is of the models kind; the
-core's netlist in that run is its extraction
-(build/signoff/eucaph/netlists/eucaph_core.spice).
+seed 25, reads -2098 nA). The sign-off tool's notes and values file label
+these rows "schematic"; the core's netlist in that run is its extraction
+(build/signoff/eucaph/netlists/eucaph_core.spice, with its wiring
+capacitors), and the same notes name only the bias block and the DAC as
+simulated with no layout extracted.
 
 The tran bench prints the square wave's overshoot, 24.1 / 25.3 / 31.1 % in
 the same run, against the second revision's 15 % target, which is not met;
-the ff corner at 1.71 V is in doc/crossings.rst. The openloop bench also prints the common-mode gain, I(outn) for equal
+the ff corner at 1.71 V is in doc/crossings.rst.
+
+The openloop bench also prints the common-mode gain, I(outn) for equal
 currents into both inputs. On the extraction it is -37.7 and -29.7 dB at
 159 kHz and 1 MHz at tt, -30.8 and -27.7 dB at ss, and -44.8 and -30.2 dB at
 ff; the plan's -40 dB at 159 kHz is met only at ff.
@@ -207,3 +210,11 @@ one verdict line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed is on the pending list, signoff/pending, which `make
 test` prints first. `make test` runs signoff/eucaph_core.toml (DRC, LVS, the
 core's gain and the planted wrong connection) before signoff/eucaph.toml.
+
+On a fresh clone of commit ea76fc1 with an empty HOME, `.ci/run` exited 0 in
+38 min 36 s on 8 cores (229 CPU minutes), with SIGNOFF PASS for the core and
+SIGNOFF OPEN for the section (the failing rows are exactly those on the
+pending list), against the 20 minutes aimed at. The dac bench now takes
+seconds; the trim bench's 30 seeds on the extraction take about 87 CPU
+minutes (1743 s on 3 cores in doc/plots.py's own run), and the
+input-resistance rows run at three supplies.

@@ -31,13 +31,20 @@ offset-budget: layout
 
 PDK_ROOT ?= /opt/pdk
 
-# drawn core, build/layout/eucaph_core.gds
+MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+# one drawn cell, build/layout/CELL.gds from layout/CELL.tcl, its log beside it
+define draw
+	rm -f build/layout/$(1).gds
+	$(MAGIC) layout/$(1).tcl > build/layout/$(1).log 2>&1
+	test -s build/layout/$(1).gds || { tail -20 build/layout/$(1).log; exit 1; }
+	grep "^area" build/layout/$(1).log
+endef
+
+# drawn blocks in build/layout
 layout:
 	mkdir -p build/layout
-	rm -f build/layout/eucaph_core.gds
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/eucaph_core.tcl > build/layout/magic.log 2>&1
-	test -s build/layout/eucaph_core.gds || { tail -20 build/layout/magic.log; exit 1; }
-	grep "^area" build/layout/magic.log
+	$(call draw,eucaph_core)
 
 # picture of the drawn core for the documents
 layout-png: layout

@@ -30,7 +30,7 @@ vldout ldout 0 1.0
 * kit r and c at this corner
 xrk rk 0 0 sky130_fd_pr__res_high_po w=1 l=152.7
 vrk rk 0 1
-xck ck 0 sky130_fd_pr__cap_mim_m3_1 w=99.85 l=99.85
+xck ck 0 sky130_fd_pr__cap_mim_m3_1 w=33.14 l=33.14
 vck ck 0 dc 0 ac 1
 
 .control
@@ -40,7 +40,7 @@ let rkit = -1/i(vrk)
 set rtext = "$&rkit"
 ac dec 200 100 100meg
 let rval = $rtext
-let cval = -imag(i(vck))/(2*pi*frequency)
+let cval = -9*imag(i(vck))/(2*pi*frequency)
 let f0 = 1/(2*pi*rval*cval[0])
 let phase = 180/pi*cph(i(vprobe))
 let magdb = db(i(vprobe))

@@ -10,7 +10,15 @@ xbias ibias vbp vcn vcp iref vdd 0 eucaph_bias
 xcore p n op p iout vbp ibias vcn vcp vdd 0 cmd cmg eucaph_core
 xdac n p iref 0 0 0 0 0 0 vdd 0 eucaph_trimdac
 xr iin n 0 sky130_fd_pr__res_high_po w=1 l=152.7
-xc iin p sky130_fd_pr__cap_mim_m3_1 w=99.85 l=99.85
+xc1 iin p sky130_fd_pr__cap_mim_m3_1 w=33.14 l=33.14
+xc2 iin p sky130_fd_pr__cap_mim_m3_1 w=33.14 l=33.14
+xc3 iin p sky130_fd_pr__cap_mim_m3_1 w=33.14 l=33.14
+xc4 iin p sky130_fd_pr__cap_mim_m3_1 w=33.14 l=33.14
+xc5 iin p sky130_fd_pr__cap_mim_m3_1 w=33.14 l=33.14
+xc6 iin p sky130_fd_pr__cap_mim_m3_1 w=33.14 l=33.14
+xc7 iin p sky130_fd_pr__cap_mim_m3_1 w=33.14 l=33.14
+xc8 iin p sky130_fd_pr__cap_mim_m3_1 w=33.14 l=33.14
+xc9 iin p sky130_fd_pr__cap_mim_m3_1 w=33.14 l=33.14
 xmt op vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xmd op op 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 cwiin iin 0 50f

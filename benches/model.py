@@ -162,7 +162,7 @@ vldout ldout 0 1.0
 xra ra rb 0 sky130_fd_pr__res_high_po w=1 l=152.7
 vra ra 0 dc 1 ac 0
 vrb rb 0 0
-xca ca cb sky130_fd_pr__cap_mim_m3_1 w=99.85 l=99.85
+xca ca cb sky130_fd_pr__cap_mim_m3_1 w=33.14 l=33.14
 vca ca 0 dc 0 ac 0
 vcb cb 0 0
 
@@ -190,8 +190,8 @@ alter @vca[acmag] = 1
 ac lin 1 159.15k 159.15k
 let omega = 2*pi*frequency
 let cr = -imag(i(vra))/omega
-let c = imag(i(vcb))/omega
-let ctop = -imag(i(vca))/omega - c
+let c = 9*imag(i(vcb))/omega
+let ctop = -9*imag(i(vca))/omega - c
 echo figure c_r_end $&cr
 echo figure c $&c
 echo figure c_top $&ctop
@@ -205,7 +205,7 @@ eucaph model: kit r and c
 
 xrk rk 0 0 sky130_fd_pr__res_high_po w=1 l=152.7
 vrk rk 0 dc 1
-xck ck 0 sky130_fd_pr__cap_mim_m3_1 w=99.85 l=99.85
+xck ck 0 sky130_fd_pr__cap_mim_m3_1 w=33.14 l=33.14
 vck ck 0 dc 0 ac 1
 
 .control
@@ -214,7 +214,7 @@ op
 let r = -1/i(vrk)
 echo figure r $&r
 ac lin 1 159.15k 159.15k
-let c = -imag(i(vck))/(2*pi*frequency)
+let c = -9*imag(i(vck))/(2*pi*frequency)
 echo figure c $&c
 .endc
 .end

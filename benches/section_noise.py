@@ -73,7 +73,7 @@ vload load_out 0 1.0
 * kit r and c at this corner
 xrkit rkit 0 0 sky130_fd_pr__res_high_po w=1 l=152.7
 vrkit rkit 0 1
-xckit ckit 0 sky130_fd_pr__cap_mim_m3_1 w=99.85 l=99.85
+xckit ckit 0 sky130_fd_pr__cap_mim_m3_1 w=33.14 l=33.14
 vckit ckit 0 dc 0 ac 1
 
 .control
@@ -82,7 +82,7 @@ op
 let r_kit = -1/i(vrkit)
 print r_kit
 ac lin 1 {spot} {spot}
-let c_kit = -imag(i(vckit))/(2*pi*real(frequency))
+let c_kit = -9*imag(i(vckit))/(2*pi*real(frequency))
 print c_kit
 
 * sweep

@@ -44,7 +44,7 @@ vc zc 0 0
 * kit r and c measured at this corner
 xrk rk 0 0 sky130_fd_pr__res_high_po w=1 l=152.7
 vrk rk 0 1
-xck ck 0 sky130_fd_pr__cap_mim_m3_1 w=99.85 l=99.85
+xck ck 0 sky130_fd_pr__cap_mim_m3_1 w=33.14 l=33.14
 vck ck 0 dc 0 ac 1
 
 .control
@@ -58,7 +58,7 @@ print rval
 alter rref = $&rval
 alter csrcb ic = v(iin)
 ac lin 1 159.15k 159.15k
-let cval = -imag(i(vck))/(2*pi*159.15e3)
+let cval = -9*imag(i(vck))/(2*pi*159.15e3)
 print cval
 alter cref = $&cval
 save i(vprobe) i(vr) i(vc)

@@ -10,16 +10,21 @@ xdac n p iref trim5 trim4 trim3 trim2 trim1 trim0 vdd vss eucaph_trimdac
 * all-pass network
 xr iin n vss sky130_fd_pr__res_high_po w=1 l=152.7
 * 50 kOhm, r = 1 / (2 pi 159.15 kHz c)
-xc iin p sky130_fd_pr__cap_mim_m3_1 w=99.85 l=99.85
-* 20 pF, bottom plate on the low-impedance input
+xc1 iin p sky130_fd_pr__cap_mim_m3_1 w=33.14 l=33.14
+xc2 iin p sky130_fd_pr__cap_mim_m3_1 w=33.14 l=33.14
+xc3 iin p sky130_fd_pr__cap_mim_m3_1 w=33.14 l=33.14
+xc4 iin p sky130_fd_pr__cap_mim_m3_1 w=33.14 l=33.14
+xc5 iin p sky130_fd_pr__cap_mim_m3_1 w=33.14 l=33.14
+xc6 iin p sky130_fd_pr__cap_mim_m3_1 w=33.14 l=33.14
+xc7 iin p sky130_fd_pr__cap_mim_m3_1 w=33.14 l=33.14
+xc8 iin p sky130_fd_pr__cap_mim_m3_1 w=33.14 l=33.14
+xc9 iin p sky130_fd_pr__cap_mim_m3_1 w=33.14 l=33.14
+* 20 pF in nine units, because the kit's rules end a mim plate at 40 um;
+* 9 (2 fF/um2 33.14^2 + 0.19 fF/um 4 33.14) = 20.00 pF, bottom plates on the
+* low-impedance input
 
 * op termination
 xmt op vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xmd op op vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * 20 uA into a diode keeps op within the output window for any op current
-
-* wire loads
-cwiin iin vss 50f
-cwp p vss 50f
-cwn n vss 50f
 .ends eucaph

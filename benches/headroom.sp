@@ -33,6 +33,6 @@ op
 * show takes no wildcards, so every device is written and the post keeps xdut's
 set altshow
 set width=400
-show m : vds vdsat id vgs > show.txt
+show m : vds vdsat id vgs w l > show.txt
 .endc
 .end

@@ -329,6 +329,52 @@ def test_headroom_selection_on_cut_names_fails(tmp_path):
     done = headroom(tmp_path, show_columns(devices), *SELECT)
     assert done.returncode != 0 and "altshow" in done.stderr
 
+def show_sized(devices):
+    lines = []
+    for name, vds, vdsat, current, width, length in devices:
+        lines += [f"{name}:", f"    {'model':<19}= x:plowvt_model.35"]
+        lines += [f"{key:>11} {value: 21.6g}" for key, value in
+                  zip(("vds", "vdsat", "id", "w", "l"), (vds, vdsat, current, width * 1e-6, length * 1e-6))]
+    return "\n".join(lines) + "\n"
+
+
+EXTRACTED = [("m.xdut.x12.msky130_fd_pr__pfet_01v8", 0.32, 0.2, 2e-5, 5.0, 4.0),
+             ("m.xdut.x7.msky130_fd_pr__pfet_01v8_lvt", 0.001, 0.5, 1e-6, 0.84, 0.35),
+             ("m.xdut.x3.msky130_fd_pr__pfet_01v8_lvt", 0.29, 0.2, 2e-5, 0.84, 0.5),
+             ("m.xload.x7.msky130_fd_pr__pfet_01v8_lvt", 0.001, 0.5, 1e-6, 0.84, 0.35)]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_headroom_switches_by_size(tmp_path, order):
+    done = headroom(tmp_path, show_sized(EXTRACTED[::order]), "--prefix", "m.xdut.", "--switch-size", "0.84x0.35")
+    values, notes = figures(done)
+    assert values == {"margin_mv": pytest.approx(90)}
+    assert any("1 switch devices left out" in line for line in notes)
+    assert "m.xdut.x7.msky130_fd_pr__pfet_01v8_lvt switch" in (tmp_path / "headroom.txt").read_text()
+
+
+def test_headroom_size_of_another_length_is_counted(tmp_path):
+    values, _ = figures(headroom(tmp_path, show_sized(EXTRACTED), "--prefix", "m.xdut.", "--switch-size", "0.84x0.5"))
+    assert values == {"margin_mv": pytest.approx(-499)}
+
+
+@pytest.mark.parametrize("given", ["0.42x0.15", "0.35x0.84"])
+def test_headroom_size_that_matches_nothing_fails(tmp_path, given):
+    done = headroom(tmp_path, show_sized(EXTRACTED), "--prefix", "m.xdut.", "--switch-size", given)
+    assert done.returncode != 0 and "=" not in done.stdout
+
+
+@pytest.mark.parametrize("given", ["0.84", "0.84x", "wide", "0x0.35", "-0.84x0.35"])
+def test_headroom_garbled_size_fails(tmp_path, given):
+    done = headroom(tmp_path, show_sized(EXTRACTED), "--switch-size", given)
+    assert done.returncode != 0 and "=" not in done.stdout
+
+
+def test_headroom_size_without_w_and_l_fails(tmp_path):
+    done = headroom(tmp_path, show_single(SECTION), "--prefix", "m.xdut.", "--switch-size", "0.84x0.35")
+    assert done.returncode != 0 and "w and l" in done.stderr
+
+
 # unreadable inputs
 
 def good_inputs(folder):

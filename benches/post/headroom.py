@@ -90,7 +90,23 @@ def parse(path):
     return devices
 
 
-def select(devices, prefix, switches):
+def size(text):
+    """A drawn size given as W x L in um, such as 0.84x0.35."""
+    try:
+        width, length = (float(part) for part in text.lower().split("x"))
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"not a size W x L in um: {text}") from None
+    if not (width > 0 and length > 0):
+        raise argparse.ArgumentTypeError(f"not a size W x L in um: {text}")
+    return width * 1e-6, length * 1e-6
+
+
+def sized(device, dimensions):
+    width, length = dimensions
+    return abs(device["w"] - width) < 1e-9 and abs(device["l"] - length) < 1e-9
+
+
+def select(devices, prefix, switches, sizes=()):
     if prefix or switches:
         cut = [device["name"] for device in devices if device["cut"]]
         if cut:
@@ -99,11 +115,22 @@ def select(devices, prefix, switches):
     chosen = [device for device in devices if device["name"].startswith(prefix)]
     if not chosen:
         raise waves.BadData(f"no device name starts with {prefix}")
+
+    # an extracted netlist renumbers its devices, so its switches are known by their size
+    if sizes:
+        lacking = [device["name"] for device in chosen if "w" not in device or "l" not in device]
+        if lacking:
+            raise waves.BadData(f"{lacking[0]} has no w and l, which --switch-size needs")
+    for dimensions in sizes:
+        if not any(sized(device, dimensions) for device in chosen):
+            width, length = dimensions
+            raise waves.BadData(f"no device is {width * 1e6:g} x {length * 1e6:g} um")
     for pattern in switches:
         if not any(fnmatch.fnmatchcase(device["name"], pattern) for device in chosen):
             raise waves.BadData(f"no device matches the switch pattern {pattern}")
     for device in chosen:
-        device["switch"] = any(fnmatch.fnmatchcase(device["name"], pattern) for pattern in switches)
+        device["switch"] = (any(fnmatch.fnmatchcase(device["name"], pattern) for pattern in switches)
+                            or any(sized(device, dimensions) for dimensions in sizes))
     return chosen
 
 
@@ -113,11 +140,14 @@ def main():
     parser.add_argument("--prefix", default="", help="count only devices whose names start with this")
     parser.add_argument("--switch", action="append", default=[], metavar="PATTERN",
                         help="glob of switch devices, listed but not counted")
+    parser.add_argument("--switch-size", action="append", default=[], type=size, metavar="WxL",
+                        help="drawn size in um of switch devices, listed but not counted")
     arguments = parser.parse_args()
 
     try:
         folder = waves.run_folder()
-        devices = select(parse(folder / arguments.show), arguments.prefix, arguments.switch)
+        devices = select(parse(folder / arguments.show), arguments.prefix, arguments.switch,
+                         arguments.switch_size)
     except waves.BadData as error:
         waves.fail(error)
 

@@ -21,7 +21,6 @@ CODE_LIMIT = 31
 
 FIGURE_LINE = re.compile(r"^figure (\w+) (\S+)\s*$")
 FAILURE_LINE = re.compile(r"error|aborted|singular matrix|timestep too small|transient op|no such vector", re.IGNORECASE)
-WIRE_LOAD = re.compile(r"^c\w*\s+iin\s+vss\s+(\S+)\s*$", re.IGNORECASE)
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6}
 PASSIVE_CORNERS = {
     "typical": ("nom", "nom", "typical", "typical"),
@@ -325,19 +324,39 @@ def simulate(folder, name, deck, expected):
     return read_figures(result.stdout.splitlines(), expected, name)
 
 
-def wire_load(top):
-    """Capacitance that the section's own netlist puts on iin."""
-    total = 0.0
-    for line in top.read_text().splitlines():
-        match = WIRE_LOAD.match(line.strip())
-        if match:
-            text = match.group(1).lower()
-            scale = SUFFIX.get(text[-1], None)
-            try:
-                total += float(text[:-1]) * scale if scale else float(text)
-            except ValueError:
-                raise BenchError(f"garbled capacitor on iin: {line.strip()!r}") from None
+def wire_load(netlist):
+    """Capacitance that the section's own netlist puts on iin, every capacitor of
+    the subcircuit eucaph with iin on either end, as the extraction writes them."""
+    total, found, inside = 0.0, False, False
+    for line in netlist.read_text().splitlines():
+        words = line.split()
+        if not words:
+            continue
+        head = words[0].lower()
+        if head == ".subckt":
+            inside = len(words) > 1 and words[1].lower() == "eucaph"
+            found = found or inside
+        elif head == ".ends":
+            inside = False
+        elif inside and head.startswith("c") and "iin" in (word.lower() for word in words[1:3]):
+            if len(words) < 4:
+                raise BenchError(f"garbled capacitor on iin: {line.strip()!r}")
+            total += capacitance(words[3], line)
+    if not found:
+        raise BenchError(f"{netlist} holds no subcircuit eucaph")
     return total
+
+
+def capacitance(text, line):
+    text = text.lower()
+    scale = SUFFIX.get(text[-1], 1.0)
+    try:
+        value = float(text[:-1] if text[-1] in SUFFIX else text) * scale
+    except ValueError:
+        raise BenchError(f"garbled capacitor on iin: {line.strip()!r}") from None
+    if not (math.isfinite(value) and value >= 0):
+        raise BenchError(f"garbled capacitor on iin: {line.strip()!r}")
+    return value
 
 
 def second_pole(gbw, phase_low, phase_gbw):

@@ -173,12 +173,30 @@ def test_output_admittance_of_outc_must_be_passive(conductance, capacitance, mes
 
 
 def test_wire_load_on_iin(tmp_path):
-    top = tmp_path / "top.spice"
-    top.write_text(".subckt eucaph iin iout vss\ncwiin iin vss 50f\ncwp p vss 50f\ncextra iin vss 0.1p\n.ends\n")
-    assert bench.wire_load(top) == pytest.approx(150e-15)
-    top.write_text("cwiin iin vss 5xf\n")
-    with pytest.raises(bench.BenchError, match="garbled capacitor"):
-        bench.wire_load(top)
+    netlist = tmp_path / "netlist.spice"
+    netlist.write_text(".subckt eucaph_core inp iin vss\nc1 iin vss 1p\n.ends\n"
+                       ".subckt eucaph iin iout vss\nCw0 iin vss 5e-14\nCw1 p iin 50f\nCw2 p vss 1p\n"
+                       "cextra iin vss 0.1p\nxc1 iin p sky130_fd_pr__cap_mim_m3_1 w=33.14 l=33.14\n.ends\n")
+    assert bench.wire_load(netlist) == pytest.approx(200e-15)
+
+
+def test_wire_load_of_a_schematic_without_wiring_is_zero(tmp_path):
+    netlist = tmp_path / "netlist.spice"
+    netlist.write_text(".subckt eucaph iin iout vss\nxr iin n vss sky130_fd_pr__res_high_po w=1 l=152.7\n.ends\n")
+    assert bench.wire_load(netlist) == 0
+
+
+@pytest.mark.parametrize("text, message", [
+    (".subckt eucaph iin vss\ncw iin vss 5xf\n.ends\n", "garbled capacitor"),
+    (".subckt eucaph iin vss\ncw iin vss\n.ends\n", "garbled capacitor"),
+    (".subckt eucaph iin vss\ncw iin vss nan\n.ends\n", "garbled capacitor"),
+    (".subckt eucaph_core iin vss\ncw iin vss 5f\n.ends\n", "no subcircuit eucaph"),
+])
+def test_wire_load_refuses_garbled_netlists(tmp_path, text, message):
+    netlist = tmp_path / "netlist.spice"
+    netlist.write_text(text)
+    with pytest.raises(bench.BenchError, match=message):
+        bench.wire_load(netlist)
 
 
 def test_header_without_passive_corner_files_is_refused(tmp_path):

@@ -45,6 +45,7 @@ endef
 layout:
 	mkdir -p build/layout
 	$(call draw,eucaph_core)
+	$(call draw,eucaph_trimdac)
 
 # picture of the drawn core for the documents
 layout-png: layout

@@ -13,9 +13,10 @@ pending:
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 
-# the drawn core alone (drc, lvs, its gain), then the section on its extraction
+# each drawn block alone (drc, lvs, its own row), then the section on their extraction
 signoff: layout
 	signoff run signoff/eucaph_core.toml
+	signoff run signoff/eucaph_trimdac.toml
 	signoff run $(CONFIG)
 
 pytest:

@@ -130,3 +130,73 @@ On the drawing of the second revision (the core of commit 6c3a033) this
 configuration ended SIGNOFF PASS, with the core gain at 77.5, 75.2 and 76.1 dB at tt, ss and ff on the
 extraction. The schematic gives 75.2 dB at ss as well, so the drawing costs
 no gain there.
+
+Trim DAC
+========
+
+eucaph_trimdac is drawn as one flat cell of 219.5 um by 102.7 um by
+``layout/eucaph_trimdac.tcl``, in the manner of the core: the kit's device
+generators in rows, one metal2 track per net above each row, and a metal3
+trunk at the right-hand side for every net that leaves a row. The trunks of
+the ports end on the bottom edge, where they are labelled, with vdd and vss
+2 um wide.
+
+Floor plan
+----------
+
+The 32 reference units and the 31 source units (pfet_01v8, w = 1.2, l = 20)
+stand in one array of nine rows of seven units, ringed by 36 dummy units of
+the same size with every terminal on vdd. The array shares one n-well on vdd,
+with a tap strip under each row. The bit switches and the sign switches
+(pfet_01v8_lvt), the code drivers and the dump load stand in one row below
+the array, in this order: switches and the drivers' pfets in the vdd well,
+the drivers' nfets, and the dump load in its own n-well on dump. The
+schematic gives every device as drawn, so it lost only its estimated wire
+loads on sum and dump.
+
+Common centroid
+---------------
+
+Bit 0's single unit takes the centre of the array, and every other unit is
+paired with its mirror image through the centre. Each group (the reference
+diode and bits 4 to 0) therefore has its centroid at the centre, and a
+linear gradient in either direction leaves every ratio unchanged. The pairs
+were dealt so that bit 4 and bits 3 to 0 together have the same mean square
+distance from the centre in x and in y, because the major carry (code 15 to
+16) is the step that a bowed gradient would close first. The reference units
+are spread over the whole array in the same way. The pattern, top row first
+(r reference, 4 to 0 the bits, d dummy):
+
+::
+
+   d d d d d d d d d
+   d 4 4 r 2 r 3 r d
+   d r 4 r 3 4 r r d
+   d r 3 r r r 1 4 d
+   d 2 4 r 4 r r 3 d
+   d r r 4 0 4 r r d
+   d 3 r r 4 r 4 2 d
+   d 4 1 r r r 3 r d
+   d r r 4 3 r 4 r d
+   d r 3 r 2 r 4 4 d
+   d d d d d d d d d
+
+The script refuses a pattern whose counts differ from 32, 16, 8, 4, 2 and 1
+or whose groups are off the centre.
+
+Checks
+------
+
+``signoff run signoff/eucaph_trimdac.toml`` checks the drawing alone: zero
+DRC errors in KLayout and Magic, an LVS match, and the row
+trimdac_monotonic, the smallest step between adjacent codes of the DAC alone
+(benches/trimdac.sp, 2.24 uA into iref, both outputs at vdd - 0.65 V) on its
+extraction at the three corners. On the drawing of commit eed8bb4 this
+configuration ended SIGNOFF PASS, with the smallest step at 69.76, 69.65 and
+69.82 nA at tt, ss and ff, an LSB of 69.81, 69.74 and 69.86 nA and a full
+scale of 2164, 2162 and 2166 nA each way.
+
+The headroom bench finds the DAC's switches by model, because the extraction
+renumbers the devices: every lvt pfet of the DAC is a bit or sign switch and
+every nfet a code driver, and the drivers' pfets carry no current, so they
+are left out as idle.

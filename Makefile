@@ -13,9 +13,11 @@ pending:
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 
-# the drawn core alone (drc, lvs, its gain), then the section on its extraction
+# each drawn block alone (drc, lvs, its own row), then the section on their extraction
 signoff: layout
 	signoff run signoff/eucaph_core.toml
+	signoff run signoff/eucaph_bias.toml
+	signoff run signoff/eucaph_trimdac.toml
 	signoff run $(CONFIG)
 
 pytest:
@@ -46,6 +48,7 @@ layout:
 	mkdir -p build/layout
 	$(call draw,eucaph_core)
 	$(call draw,eucaph_bias)
+	$(call draw,eucaph_trimdac)
 
 # picture of the drawn core for the documents
 layout-png: layout

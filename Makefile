@@ -45,6 +45,9 @@ endef
 layout:
 	mkdir -p build/layout
 	$(call draw,eucaph_core)
+	$(call draw,eucaph_bias)
+	$(call draw,eucaph_trimdac)
+	$(call draw,eucaph)
 
 # picture of the drawn core for the documents
 layout-png: layout

@@ -24,7 +24,8 @@ xc9 iin p sky130_fd_pr__cap_mim_m3_1 w=33.14 l=33.14
 * low-impedance input
 
 * op termination
-xmt op vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xmt op vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=8 mult=8
 xmd op op vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 20 uA into a diode keeps op within the output window for any op current
+* 20 uA into a diode keeps op within the output window for any op current;
+* xmt drawn as eight 5 um fingers
 .ends eucaph

@@ -113,7 +113,5 @@ xmsp outp trim5_inv sum vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 
 
 * dump load
 xmdump vss vss dump dump sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ own well, 0.85 to 1.05 v at tt for 55 na to 1.7 ua
-cwsum sum vss 20f
-cwdump dump vss 20f
 
 .ends eucaph_trimdac

@@ -8,12 +8,13 @@ set out build/layout
 set cells $out/eucaph_cells
 
 # blocks, each read from its own gds and kept as a placed subcell; the room
-# holds a block's place until its drawing exists
-#   name            x      y      room
+# holds a block's place until its drawing exists. the dac stands upside down,
+# so that its ports, which end on its bottom edge, face the channel
+#   name            x      y      flip  room
 set blocks [table {
-    {eucaph_core    1.225  143.0  {583 243}}
-    {eucaph_bias    100.0  89.0   {60 60}}
-    {eucaph_trimdac 177.9  9.0    {250 80}}
+    {eucaph_core    1.225  143.0  0     {583 243}}
+    {eucaph_bias    100.0  89.0   0     {60 60}}
+    {eucaph_trimdac 180.0  1.5    1     {250 80}}
 }]
 
 # block ports by their labels, and the net of the section on each
@@ -146,7 +147,7 @@ addpath $cells
 set ports {}
 set placed_blocks {}
 foreach block $blocks {
-    lassign $block name bx by room
+    lassign $block name bx by flip room
     if {![file exists $out/$name.gds]} {
         puts "block $name not drawn yet, room [lindex $room 0] x [lindex $room 1] um kept"
         continue
@@ -159,19 +160,21 @@ foreach block $blocks {
     set x1 [expr {$x1 * 0.005}]; set y1 [expr {$y1 * 0.005}]
     set x2 [expr {$x2 * 0.005}]; set y2 [expr {$y2 * 0.005}]
     puts [format "area %s %.1f x %.1f um" $name [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
-    lappend placed_blocks [list $name $bx $by $x1 $y1 $x2 $y2]
+    lappend placed_blocks [list $name $bx $by $x1 $y1 $x2 $y2 $flip]
     set nets [dict get $block_nets $name]
     foreach label [read_labels $cells/$name.mag] {
         lassign $label text layer lx ly
         if {![dict exists $nets $text]} continue
+        if {$flip} { set ly [expr {$y1 + $y2 - $ly}] }
         lappend ports [list $name $text [dict get $nets $text] $layer [expr {$bx + $lx}] [expr {$by + $ly}]]
     }
 }
 
 load $cell -silent
 foreach block $placed_blocks {
-    lassign $block name bx by
+    lassign $block name bx by - - - - flip
     place $name $bx $by
+    if {$flip} { upsidedown }
 }
 load $cell
 
@@ -184,11 +187,11 @@ proc port_of {block text} {
 }
 
 # frame: the core sets the top and the right edge
-lassign [lindex $blocks 0] - core_x core_y
-set core_right [expr {$core_x + 583.68}]
-set core_bottom [expr {$core_y + 1.0}]
+lassign [lindex $placed_blocks 0] - core_x core_y - y1 x2 y2
+set core_right [expr {$core_x + $x2}]
+set core_bottom [expr {$core_y + $y1}]
 set width [expr {$core_right + $margin}]
-set height [expr {$core_y + 243.51 + $margin}]
+set height [expr {$core_y + $y2 + $margin}]
 
 # channel tracks
 set track_y [dict create]
@@ -387,48 +390,34 @@ via3 $ox $iout_y
 rect metal4 [expr {$ox - 0.3}] [expr {$iout_y - 0.3}] $width [expr {$iout_y + 0.3}]
 set pin_at(iout) [list metal4 [expr {$width - 0.5}] [expr {$iout_y - 0.3}] $width [expr {$iout_y + 0.3}]]
 
-# ports of the bias block and the dac. a port on the top edge rises to the
-# channel; one on the bottom edge goes down to a metal4 jog under its block
-# and rises beside the block's right edge; the dac's code inputs go straight
-# down to the bottom edge
+# ports of the bias block and the dac, all on their top edges, rise to the
+# channel. the dac's code inputs turn right on metal4 above the dac and go
+# down beside it to the bottom edge
 foreach block $placed_blocks {
     lassign $block name bx by x1 y1 x2 y2
     if {$name eq "eucaph_core"} continue
-    set jog_y [expr {$by + $y1 - 1.2}]
+    set top [expr {$by + $y2}]
+    set jog_y [expr {$top + 1.5}]
     set column [expr {$bx + $x2 + 1.5}]
     set seen {}
     foreach port [lsort -real -index 4 $ports] {
         lassign $port block text net layer x y
         if {$block ne $name || $text in $seen} continue
         lappend seen $text
-        set w [expr {$net in {vdd vss} ? 1.0 : 0.5}]
+        if {abs($y - $top) > 1.0} { error "$name: port $text is not on the top edge" }
         stack $x $y $layer metal3
         if {[string match trim* $net]} {
-            rect metal3 [expr {$x - 0.3}] 0 [expr {$x + 0.3}] [expr {$y + 0.3}]
-            set pin_at($net) [list metal3 [expr {$x - 0.3}] 0 [expr {$x + 0.3}] 0.6]
-        } elseif {abs($y - ($by + $y2)) < 1.0} {
-            riser $net $x $y [track $net] $w
-        } elseif {abs($y - ($by + $y1)) < 1.0} {
-            set trunk [expr {$net in {vdd vss} ? 2.0 : 0.6}]
-            set column [expr {$column + $w / 2}]
-            rect metal3 [expr {$x - $trunk / 2}] [expr {$jog_y - $w / 2}] [expr {$x + $trunk / 2}] [expr {$y + 0.3}]
-            rect metal4 [expr {$x - $trunk / 2}] [expr {$jog_y - $w / 2}] [expr {$column + $w / 2}] [expr {$jog_y + $w / 2}]
-            foreach cx [list $x $column] {
-                set half [expr {$cx == $x ? $trunk / 2 : $w / 2}]
-                rect metal3 [expr {$cx - $half}] [expr {$jog_y - $w / 2}] [expr {$cx + $half}] [expr {$jog_y + $w / 2}]
-                if {$w < 1.0 && $half < 0.5} {
-                    via3 $cx $jog_y
-                } else {
-                    box values [snap5 [expr {$cx - $half + 0.1}]]um [snap5 [expr {$jog_y - $w / 2 + 0.1}]]um [snap5 [expr {$cx + $half - 0.1}]]um [snap5 [expr {$jog_y + $w / 2 - 0.1}]]um
-                    paint via3
-                }
-            }
-            riser $net $column $jog_y [track $net] $w
-            set column [expr {$column + $w / 2 + 0.9}]
-            set jog_y [expr {$jog_y - $w / 2 - 0.9 - 0.25}]
-        } else {
-            error "$name: port $text is on no edge that this script routes"
+            rect metal3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$jog_y + 0.3}]
+            via3 $x $jog_y
+            rect metal4 [expr {$x - 0.25}] [expr {$jog_y - 0.25}] [expr {$column + 0.25}] [expr {$jog_y + 0.25}]
+            via3 $column $jog_y
+            rect metal3 [expr {$column - 0.25}] 0 [expr {$column + 0.25}] [expr {$jog_y + 0.3}]
+            set pin_at($net) [list metal3 [expr {$column - 0.25}] 0 [expr {$column + 0.25}] 0.5]
+            set jog_y [expr {$jog_y + 1.0}]
+            set column [expr {$column + 1.0}]
+            continue
         }
+        riser $net $x $y [track $net] [expr {$net in {vdd vss} ? 1.0 : 0.5}]
     }
 }
 
@@ -499,7 +488,11 @@ select top cell
 drc check
 drc catchup
 drc count total
-foreach {why boxes} [drc listall why] { foreach b [lrange $boxes 0 3] { puts "drc: $why at [lmap v $b {expr {$v * 0.005}}]" } }
+foreach {why boxes} [drc listall why] {
+    foreach one [lrange $boxes 0 3] {
+        puts "drc: $why at [lmap value $one {expr {$value * 0.005}}]"
+    }
+}
 gds write $out/$cell.gds
 lef write $out/$cell.lef -hide -pinonly
 quit -noprompt

@@ -13,9 +13,11 @@ pending:
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 
-# the drawn core alone (drc, lvs, its gain), then the section on its extraction
+# the drawn core alone (drc, lvs, its gain), the macro (drc, lvs, its abstract
+# and the all-pass), then the section on their extraction
 signoff: layout
 	signoff run signoff/eucaph_core.toml
+	signoff run signoff/eucaph_macro.toml
 	signoff run $(CONFIG)
 
 pytest:

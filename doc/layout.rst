@@ -130,3 +130,118 @@ On the drawing of the second revision (the core of commit 6c3a033) this
 configuration ended SIGNOFF PASS, with the core gain at 77.5, 75.2 and 76.1 dB at tt, ss and ff on the
 extraction. The schematic gives 75.2 dB at ss as well, so the drawing costs
 no gain there.
+
+Macro
+=====
+
+The top cell eucaph is drawn by ``layout/eucaph.tcl``, which ``make layout``
+runs after the blocks. It reads the drawn core, the bias block and the trim
+DAC from their own GDS and keeps them as placed subcells, draws the all-pass R
+and C and the op termination itself, and writes build/layout/eucaph.gds with
+its abstract build/layout/eucaph.lef. The macro measures 586.4 um by 388.0 um.
+
+Floor plan
+----------
+
+The core stands at the top. Every port of the core is reached at the bottom
+end of its metal3 trunk, and the trunk runs on down into a channel under the
+core, where each net of the section has one metal4 track and the supplies
+have their straps. The bias block, the DAC and the termination stand in a row
+under the channel, from the left, and their ports rise on metal3 to their
+tracks. The DAC stands upside down, so that the port trunks that end on its
+bottom edge face the channel, and its code inputs turn on metal4 above it and
+go down beside it to the bottom edge. The termination stands next to the DAC,
+so op stays short. The core's cmd and cmg trunks are joined over the core on
+metal4, and outc leaves its trunk on metal4 above the core's capacitor column
+for the iout pin.
+
+The capacitor array stands under the core's trunks, in line with the core's
+right edge, and p comes straight down from the core's inp trunk onto the top
+row of bottom plates. The resistor lies between the array and the channel,
+with its iin end over the top right unit, beside the iin pin, and its n end
+155 um to the left, where n rises to its track.
+
+All-pass R and C
+----------------
+
+R is one res_high_po body (w = 1, l = 152.7) that lies along its row, drawn by
+the kit's generator and turned as the core's xrc is. An equal dummy body lies
+2.5 um above and below it, with both ends on the p-tap strips beside the rows,
+so that R sees the same poly on both sides and LVS drops the dummies.
+
+C is nine 33.14 um units in a 3 by 3 array at 37.0 um by 38.04 um. The bottom
+plates are joined on metal3 across the gaps (p). Magic counts metal4 over a
+MIM plate as coupling to the bottom plate, although the top plate shields it,
+so the kit's full top contact put 0.88 pF between iin and p in the extraction
+and a full-length contact strip still 72 fF. Each top plate is therefore
+contacted over 0.66 um by 2 um at its top right corner (the generator's ccov
+of -2, cut back to 2 um), and a metal4 bus 0.3 um wide in the middle of the
+4.5 um gap above each row joins the contacts, with a spine on the left of the
+array. The units are alike and form one capacitor, so only their sum matters.
+
+On the C-only extraction (``signoff extract signoff/eucaph_macro.toml
+eucaph``), summed over every capacitor on the net:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Wiring (fF)
+   * - iin
+     - 39.3 (13.7 to p, 25.5 to vss)
+   * - p
+     - 489.2
+   * - n
+     - 205.4
+
+Most of p is the bottom plates over the substrate (249 fF to vss), and p and
+n include the core's own inp and inn wiring. A sweep of the extraction at ff
+showed that the -90 degree frequency moves with the capacitance on iin (about
+0.0035 % for each fF) and on op, and hardly with that on p and n.
+
+Supplies and taps
+-----------------
+
+The vdd and vss straps are 4 um of metal4 across the full width of the
+channel, 0.18 mA/um at the 0.72 mA that the section draws, against the
+6.8 mA/um that the kit's technology LEF gives for met4 at 90 C. The core's
+1.2 um rail trunks land on them through via3 arrays, and the supply trunks of
+trunks rise on 1 um of metal3. The supply pins are at the right edge, nearest
+the core's rails. The termination has an n-tap strip in its n-well (vdd) and a
+p-tap strip beside its nfet (vss), and p-tap strips on vss run above and below
+the resistor rows. The blocks carry their own taps.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Metal
+     - Place (um)
+   * - iin
+     - metal4
+     - right edge, y 119.2 to 119.8
+   * - iout
+     - metal4
+     - right edge, y 232.8 to 233.4
+   * - ibias
+     - metal4
+     - left edge, y 127.5 to 128.0
+   * - trim5 to trim0
+     - metal3
+     - bottom edge, x 401.3 to 406.8, 1 um apart from trim5
+   * - vdd
+     - metal4
+     - right edge, y 132.5 to 136.5
+   * - vss
+     - metal4
+     - right edge, y 137.0 to 141.0
+
+``signoff run signoff/eucaph_macro.toml`` checks the macro: zero DRC errors in
+the kit's KLayout deck and in Magic, an LVS match against the section's seven
+schematics, the abstract, the -90 degree frequency of the drawn section into a
+second one at the three corners (row macro_f90, within 2 %), and a planted
+swap of the trim1 and trim0 pins (tests/faults/macro_swapped_pins.patch) that
+LVS must refuse.

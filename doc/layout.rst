@@ -206,10 +206,11 @@ The vdd and vss straps are 4 um of metal4 across the full width of the
 channel, 0.18 mA/um at the 0.72 mA that the section draws, against the
 6.8 mA/um that the kit's technology LEF gives for met4 at 90 C. The core's
 1.2 um rail trunks land on them through via3 arrays, and the supplies of the
-blocks, the termination and the tap strips rise on 0.8 to 1 um of metal3. The supply pins are at the right edge, nearest
-the core's rails. The termination has an n-tap strip in its n-well (vdd) and a
-p-tap strip beside its nfet (vss), and p-tap strips on vss run above and below
-the resistor rows. The blocks carry their own taps.
+blocks, the termination and the tap strips rise on 0.8 to 1 um of metal3.
+The supply pins are at the right edge, nearest the core's rails. The
+termination has an n-tap strip in its n-well (vdd) and a p-tap strip beside
+its nfet (vss), and p-tap strips on vss run above and below the resistor rows.
+The blocks carry their own taps.
 
 Pins
 ----

@@ -13,11 +13,13 @@ pending:
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 
-# each drawn block alone (drc, lvs, its own row), then the section on their extraction
+# each drawn block alone (drc, lvs, its own row), the macro (drc, lvs, its
+# abstract and the all-pass), then the section on the macro's extraction
 signoff: layout
 	signoff run signoff/eucaph_core.toml
 	signoff run signoff/eucaph_bias.toml
 	signoff run signoff/eucaph_trimdac.toml
+	signoff run signoff/eucaph_macro.toml
 	signoff run $(CONFIG)
 
 pytest:
@@ -49,6 +51,7 @@ layout:
 	$(call draw,eucaph_core)
 	$(call draw,eucaph_bias)
 	$(call draw,eucaph_trimdac)
+	$(call draw,eucaph)
 
 # picture of the drawn core for the documents
 layout-png: layout

@@ -5,15 +5,19 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 
 
-def input_paths(error):
-    """The header, netlist and run folder that signoff gives a command bench, and the section's top."""
+def input_paths(error, top=False):
+    """The header, netlist and run folder that signoff gives a command bench, and
+    the section's schematic top where a bench builds the section from its blocks."""
     paths = {}
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
         if not os.environ.get(name):
             raise error(f"{name} is not set")
         paths[name] = Path(os.environ[name]).resolve()
-    paths["EUCAPH_TOP"] = Path(os.environ.get("EUCAPH_TOP") or ROOT / "circuit/eucaph.spice").resolve()
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "EUCAPH_TOP"):
+    files = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST"]
+    if top:
+        paths["EUCAPH_TOP"] = Path(os.environ.get("EUCAPH_TOP") or ROOT / "circuit/eucaph.spice").resolve()
+        files.append("EUCAPH_TOP")
+    for name in files:
         if not paths[name].is_file():
             raise error(f"{name} file {paths[name]} not found")
     if not paths["SIGNOFF_DIR"].is_dir():

@@ -131,7 +131,6 @@ SECTION_DECK = """\
 eucaph model: section into a second section, and the kit r and c
 .include {header}
 .include {netlist}
-.include {top}
 
 vdd vdd 0 {{vdd}}
 vddl vddl 0 {{vdd}}
@@ -404,7 +403,7 @@ def report(name, value, digits=4):
 def main():
     paths = command_bench.input_paths(BenchError)
     run = paths["SIGNOFF_DIR"]
-    header, netlist, top = paths["SIGNOFF_HEADER"], paths["SIGNOFF_NETLIST"], paths["EUCAPH_TOP"]
+    header, netlist = paths["SIGNOFF_HEADER"], paths["SIGNOFF_NETLIST"]
     if not os.environ.get("SIGNOFF_TEMP"):
         raise BenchError("SIGNOFF_TEMP is not set")
     temperature = float(os.environ["SIGNOFF_TEMP"])
@@ -412,7 +411,7 @@ def main():
     # block runs
     core = simulate(run, "model_core", CORE_DECK.format(header=header, netlist=netlist),
                     ("gain_db", "gbw", "phase_low", "phase_gbw", "rin_p", "rin_n", "gout", "cout"))
-    section = simulate(run, "model_section", SECTION_DECK.format(header=header, netlist=netlist, top=top),
+    section = simulate(run, "model_section", SECTION_DECK.format(header=header, netlist=netlist),
                        ("offset", "level_n", "level_p", "r", "f90", "c_r_end", "c", "c_top"))
     dac_figures = simulate(run, "model_dac", DAC_DECK.format(header=header, netlist=netlist,
                                                              level_n=section["level_n"], level_p=section["level_p"]),
@@ -425,7 +424,7 @@ def main():
         figures = simulate(run, f"model_kit_{corner}", PASSIVE_DECK.format(header=corner_header), ("r", "c"))
         passives[corner] = (figures["r"], figures["c"])
 
-    noise = section_noise.run(header, netlist, top, run / "noise", temperature)
+    noise = section_noise.run(header, netlist, run / "noise", temperature)
 
     # the model at this corner
     check_output_admittance(core["gout"], core["cout"])
@@ -439,7 +438,7 @@ def main():
         rout=1 / core["gout"],
         cout=core["cout"],
     )
-    cx = section["c_r_end"] + section["c_top"] + wire_load(top)
+    cx = section["c_r_end"] + section["c_top"] + wire_load(netlist)
     model = Section(section["r"], section["c"], model_core, cx, SOURCE_R, SOURCE_C, load=True)
     f90 = model.f90()
     agreement = 100 * abs(f90 / section["f90"] - 1)

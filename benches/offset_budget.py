@@ -399,7 +399,7 @@ def report(name, value):
 
 
 def main():
-    paths = command_bench.input_paths(BudgetError)
+    paths = command_bench.input_paths(BudgetError, top=True)
     run = paths["SIGNOFF_DIR"]
     cells = read_cells(paths[name].read_text() for name in ("SIGNOFF_NETLIST", "EUCAPH_TOP"))
     copy_text, devices = build_copy(cells)

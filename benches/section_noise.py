@@ -12,7 +12,7 @@ from eucaph_model import Section  # noqa: E402
 SPOT_HZ = 159.15e3
 BAND_HZ = (1e3, 1e6)
 POINTS_PER_DECADE = 40
-RESISTOR = "xdut.xr"
+RESISTOR_MODEL = "sky130_fd_pr__res_high_po"
 LARGEST = 10
 
 # agreement of the sweep with the spot run, of this integral with ngspice's,
@@ -36,7 +36,6 @@ DECK = """\
 eucaph output noise
 .include {header}
 .include {netlist}
-.include {top}
 
 * klu breaks .noise, so this run takes the sparse 1.3 solver
 .option sparse
@@ -256,7 +255,26 @@ def resistor_expected(resistance, capacitance, temperature, frequency):
     return 1e-12 * Section(resistance, capacitance).resistor_noise_pa(frequency, temperature)
 
 
-def figures(log_text, sweep_text, temperature):
+def section_resistor(netlist_text):
+    """The instance of R in the section under test: the one res_high_po of the
+    subcircuit eucaph from iin to n, whatever name the extraction gave it."""
+    found, inside = [], False
+    for line in netlist_text.splitlines():
+        words = line.lower().split()
+        if not words:
+            continue
+        if words[0] == ".subckt":
+            inside = len(words) > 1 and words[1] == "eucaph"
+        elif words[0] == ".ends":
+            inside = False
+        elif inside and RESISTOR_MODEL in words and set(words[1:3]) == {"iin", "n"}:
+            found.append(words[0])
+    if len(found) != 1:
+        raise NoiseError(f"{len(found)} resistors from iin to n in the subcircuit eucaph, not one")
+    return "xdut." + found[0]
+
+
+def figures(log_text, sweep_text, temperature, resistor_name="xdut.xr"):
     found = read_log(log_text, temperature)
     frequencies, densities = read_sweep(sweep_text)
 
@@ -271,9 +289,9 @@ def figures(log_text, sweep_text, temperature):
     summed = math.sqrt(sum(value * value for value in noise.values()))
     if abs(summed / found["spot"] - 1) > SUM_TOLERANCE:
         raise NoiseError(f"devices add up to {summed:.4g} A/sqrt(Hz), the spot run gives {found['spot']:.4g}")
-    resistor = device_noise(noise, RESISTOR)
+    resistor = device_noise(noise, resistor_name)
     if not resistor:
-        raise NoiseError(f"the resistor {RESISTOR} makes no noise in .noise")
+        raise NoiseError(f"the resistor {resistor_name} makes no noise in .noise")
     expected = resistor_expected(found["r_kit"], found["c_kit"], temperature, SPOT_HZ)
     largest = sorted(noise.items(), key=lambda item: -item[1])[:LARGEST]
     return {
@@ -288,9 +306,9 @@ def figures(log_text, sweep_text, temperature):
     }
 
 
-def run(header, netlist, top, folder, temp):
+def run(header, netlist, folder, temp):
     folder = Path(folder)
-    paths = {"header": Path(header), "netlist": Path(netlist), "top": Path(top)}
+    paths = {"header": Path(header), "netlist": Path(netlist)}
     for name, path in paths.items():
         if not path.is_file():
             raise NoiseError(f"{name} file {path} not found")
@@ -316,4 +334,4 @@ def run(header, netlist, top, folder, temp):
         raise NoiseError(f"ngspice failed: {errors[0]}")
     if not sweep.is_file():
         raise NoiseError(f"ngspice wrote no {sweep.name}")
-    return figures(done.stdout, sweep.read_text(), float(temp))
+    return figures(done.stdout, sweep.read_text(), float(temp), section_resistor(paths["netlist"].read_text()))

@@ -23,7 +23,6 @@ DECK = """\
 eucaph trim search
 .include {header}
 .include {netlist}
-.include {top}
 
 .param c5=0 c4=0 c3=0 c2=0 c1=0 c0=0
 
@@ -141,7 +140,6 @@ def main():
         DECK.format(
             header=paths["SIGNOFF_HEADER"],
             netlist=paths["SIGNOFF_NETLIST"],
-            top=paths["EUCAPH_TOP"],
         )
     )
 

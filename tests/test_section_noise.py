@@ -187,3 +187,31 @@ def test_generators_are_not_counted_as_devices():
     assert totals == {"xdut.x1.msky130_fd_pr__nfet_01v8": 3.0, "xdut.xr.rbody": 4.0, "rsource": 1.0}
     assert section_noise.device_noise(totals, "xdut.xr") == 4.0
     assert section_noise.device_noise(totals, "xdut.x") == 0.0
+
+
+EXTRACTED = """.subckt eucaph_core inp inn vss
+X1 inp inn vss sky130_fd_pr__res_high_po w=1 l=3
+.ends
+.subckt eucaph iin iout vss
+X117 vss vss vss sky130_fd_pr__res_high_po w=1 l=152.7
+X554 n iin vss sky130_fd_pr__res_high_po w=1 l=152.7
+X555 iin p sky130_fd_pr__cap_mim_m3_1 w=33.14 l=33.14
+.ends
+"""
+
+
+def test_resistor_of_an_extraction():
+    assert section_noise.section_resistor(EXTRACTED) == "xdut.x554"
+
+
+def test_resistor_of_the_schematic():
+    text = ".subckt eucaph iin iout ibias vss\nxr iin n vss sky130_fd_pr__res_high_po w=1 l=152.7\n.ends eucaph\n"
+    assert section_noise.section_resistor(text) == "xdut.xr"
+
+
+@pytest.mark.parametrize("text", [EXTRACTED.replace("X554 n iin", "X554 n p"),
+                                  EXTRACTED.replace("X117 vss vss", "X117 iin n"),
+                                  EXTRACTED.replace(".subckt eucaph iin", ".subckt eucaph_top iin")])
+def test_resistor_not_found_once_fails(text):
+    with pytest.raises(section_noise.NoiseError, match="not one"):
+        section_noise.section_resistor(text)

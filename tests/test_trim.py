@@ -14,13 +14,11 @@ STANDIN = ROOT / "tests" / "cases" / "eucaph_standin.spice"
 trim = load_bench("trim")
 
 
-def run_script(folder, top_text):
+def run_script(folder, netlist_text):
     header = folder / "header.spice"
     header.write_text(".option seed=1\n.temp 27\n.param vdd=1.8\n")
-    empty = folder / "empty.spice"
-    empty.write_text("* no cells\n")
-    top = folder / "top.spice"
-    top.write_text(top_text)
+    netlist = folder / "netlist.spice"
+    netlist.write_text(netlist_text)
     run = folder / "run"
     run.mkdir()
     home = folder / "home"
@@ -29,14 +27,13 @@ def run_script(folder, top_text):
         **os.environ,
         "HOME": str(home),
         "SIGNOFF_HEADER": str(header),
-        "SIGNOFF_NETLIST": str(empty),
+        "SIGNOFF_NETLIST": str(netlist),
         "SIGNOFF_DIR": str(run),
         "SIGNOFF_CORNER": "tt_1v80_27C",
         "SIGNOFF_PROCESS": "tt",
         "SIGNOFF_VDD": "1.8",
         "SIGNOFF_TEMP": "27",
         "SIGNOFF_SEED": "1",
-        "EUCAPH_TOP": str(top),
     }
     return subprocess.run(
         [sys.executable, str(SCRIPT)],
@@ -234,7 +231,7 @@ def test_files_stay_in_run_folder(tmp_path):
     figures(run_standin(tmp_path, offset="400n"))
     deck = (tmp_path / "run" / "trim.sp").read_text()
     includes = [line.split()[1] for line in deck.splitlines() if line.startswith(".include")]
-    assert includes == [str(tmp_path / name) for name in ("header.spice", "empty.spice", "top.spice")]
+    assert includes == [str(tmp_path / name) for name in ("header.spice", "netlist.spice")]
     assert list((tmp_path / "home").iterdir()) == []
 
 

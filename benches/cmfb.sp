@@ -19,11 +19,15 @@ xc6 iin p sky130_fd_pr__cap_mim_m3_1 w=33.14 l=33.14
 xc7 iin p sky130_fd_pr__cap_mim_m3_1 w=33.14 l=33.14
 xc8 iin p sky130_fd_pr__cap_mim_m3_1 w=33.14 l=33.14
 xc9 iin p sky130_fd_pr__cap_mim_m3_1 w=33.14 l=33.14
-xmt op vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xmt op vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=8 mult=8
 xmd op op 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-cwiin iin 0 50f
-cwp p 0 50f
-cwn n 0 50f
+* the drawn section's wiring at p, n and iin from the macro's c-only extraction,
+* beyond what the core's own extraction holds: mim bottom plates and straps on p
+cwp p 0 284f
+cwpn p n 57f
+cwn n 0 68f
+cwiin iin 0 26f
+cwiinp iin p 14f
 
 * break: the pairs' current reaches the diode through 1e6 H for the dc point;
 * above a few mHz it flows through vret into a copy of the diode's own voltage,

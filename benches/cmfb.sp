@@ -23,9 +23,9 @@ xmt op vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=1
 xmd op op 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * the drawn section's wiring at p, n and iin from the macro's c-only extraction,
 * beyond what the core's own extraction holds: mim bottom plates and straps on p
-cwp p 0 284f
-cwpn p n 57f
-cwn n 0 68f
+cwp p 0 226f
+cwpn p n 22f
+cwn n 0 32f
 cwiin iin 0 26f
 cwiinp iin p 14f
 

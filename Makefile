@@ -53,9 +53,10 @@ layout:
 	$(call draw,eucaph_trimdac)
 	$(call draw,eucaph)
 
-# picture of the drawn core for the documents
+# pictures of the drawn core and of the whole macro for the documents
 layout-png: layout
 	klayout -zz -rd gds=build/layout/eucaph_core.gds -rd png=doc/layout.png -r layout/layout_png.py
+	klayout -zz -rd gds=build/layout/eucaph.gds -rd png=doc/layout_macro.png -r layout/layout_png.py
 
 # shortest benches at the crossings of the ranges, outside CI
 crossings: layout

@@ -134,8 +134,7 @@ proc tap_strip {x1 x2 y ptype} {
     set mid [expr {$y + 0.205}]
     rect $cont [expr {$x1 + 0.12}] [expr {$mid - 0.085}] [expr {$x2 - 0.12}] [expr {$mid + 0.085}]
     rect locali [expr {$x1 + 0.04}] [expr {$mid - 0.085}] [expr {$x2 - 0.04}] [expr {$mid + 0.085}]
-    rect mcon [expr {$x1 + 0.2}] [expr {$mid - 0.085}] [expr {$x2 - 0.2}] [expr {$mid + 0.085}]
-    rect metal1 [expr {$x1 + 0.14}] [expr {$mid - 0.145}] [expr {$x2 - 0.14}] [expr {$mid + 0.145}]
+    strap_along $x1 $x2 $mid
 }
 
 # build
@@ -220,7 +219,7 @@ erase mimcapcontact
 erase metal4
 box values [snap5 $tx1]um [snap5 $ty1]um [snap5 $tx2]um [snap5 [expr {$ty2 - $contact_length}]]um
 paint mimcap
-save $cells/eucaph_c
+save
 set cap_x0 [expr {$core_right - $px2 - 2 * $cap_pitch_x}]
 set bus_x [expr {$cap_x0 + $px1 - 1.5}]
 for {set row 0} {$row < 3} {incr row} {
@@ -448,7 +447,7 @@ foreach net {vdd vss} {
 dict for {net span} $spans {
     lassign $span a b
     lassign [dict get $track_y $net] ty tw
-    rect metal4 [expr {$a - 0.3}] [expr {$ty - $tw / 2}] [expr {min($b + 0.3, $width)}] [expr {$ty + $tw / 2}]
+    rect metal4 [expr {max($a - 0.3, 0)}] [expr {$ty - $tw / 2}] [expr {min($b + 0.3, $width)}] [expr {$ty + $tw / 2}]
 }
 foreach net {vdd vss} {
     lassign [dict get $track_y $net] ty tw

@@ -129,7 +129,7 @@ proc draw_row {row y} {
     }
     load $top
 
-    # tap strip under the row, strapped at its left end
+    # tap strip under the row
     set first [lindex $placed 0]
     set x1 [expr {[lindex $first 2] + [lindex [dict get $geometry([lindex $first 1]) box] 0] - 0.9}]
     set x2 [expr {$x + 0.3}]
@@ -142,6 +142,7 @@ proc draw_row {row y} {
     rect $cont [expr {$x1 + 0.12}] [expr {$mid - 0.085}] [expr {$x2 - 0.12}] [expr {$mid + 0.085}]
     rect locali [expr {$x1 + 0.04}] [expr {$mid - 0.085}] [expr {$x2 - 0.04}] [expr {$mid + 0.085}]
     mcon [expr {$x1 + 0.3}] $mid
+    strap_along $x1 $x2 $mid
     add_terminal $body [expr {$x1 + 0.3}] $mid
 
     set top_y $y

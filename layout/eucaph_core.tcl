@@ -387,7 +387,7 @@ proc add_terminal {net x y width} {
     lappend terminals [list $net $x $y $width]
 }
 
-proc tap_strip {body x1 x2 y ptype} {
+proc tap_strip {body x1 x2 y ptype {along 1}} {
     global tap_height
     if {$ptype} {
         set diff psd; set cont psc
@@ -400,6 +400,7 @@ proc tap_strip {body x1 x2 y ptype} {
     rect locali [expr {$x1 + 0.04}] [expr {$mid - 0.085}] [expr {$x2 - 0.04}] [expr {$mid + 0.085}]
     set strap [expr {$x1 + 0.3}]
     mcon $strap $mid
+    if {$along} { strap_along $x1 $x2 $mid }
     add_terminal $body $strap $mid 0.23
 }
 
@@ -515,7 +516,8 @@ proc draw_row {units y start} {
         set ptype [expr {![string match n:* $key]}]
         tap_strip $body [expr {$x1 - 0.9}] [expr {$x2 + 0.3}] $tap_y $ptype
         if {$tall} {
-            tap_strip $body [expr {$x1 - 0.9}] [expr {$x2 + 0.3}] [expr {$top_y - $tap_height}] $ptype
+            # the straps up to the tracks cross this strip, so it stays on li1
+            tap_strip $body [expr {$x1 - 0.9}] [expr {$x2 + 0.3}] [expr {$top_y - $tap_height}] $ptype 0
             foreach column $columns {
                 if {$column > $x1 && $column < $x2} { tap_column $column $tap_y $top_y $ptype }
             }

@@ -161,6 +161,7 @@ proc tap_strip {body x1 x2 y ptype} {
     rect locali [expr {$x1 + 0.04}] [expr {$mid - 0.085}] [expr {$x2 - 0.04}] [expr {$mid + 0.085}]
     set strap [expr {$x1 + 0.3}]
     mcon $strap $mid
+    strap_along $x1 $x2 $mid
     add_terminal $body $strap $mid 0.23
 }
 

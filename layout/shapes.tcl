@@ -75,3 +75,10 @@ proc layers {rects names} {
     }
     return $found
 }
+
+# a tap strip's local interconnect is strapped on metal1 along its whole
+# length, because li1 alone would tie the far end of a long strip through kOhm
+proc strap_along {x1 x2 mid} {
+    rect mcon [expr {$x1 + 0.2}] [expr {$mid - 0.085}] [expr {$x2 - 0.2}] [expr {$mid + 0.085}]
+    rect metal1 [expr {$x1 + 0.14}] [expr {$mid - 0.145}] [expr {$x2 - 0.14}] [expr {$mid + 0.145}]
+}

@@ -160,16 +160,24 @@ def falling_crossing(scale, values, level):
     return scale[first] + share * (scale[first + 1] - scale[first])
 
 
-def core_netlist(bench, folders):
-    extracted = ["eucaph_core, extracted" in (folder / "cells.spice").read_text()
-                 for folder in folders if (folder / "cells.spice").is_file()]
-    if len(extracted) != len(folders):
-        fail(f"a run folder of {bench} has no cells.spice")
-    if all(extracted):
-        return "extracted core"
-    if not any(extracted):
-        return "schematic core"
-    fail(f"the runs of {bench} mix the extracted and the schematic core")
+def netlist_of(bench, folders):
+    """What the runs simulated: the macro's extraction, the drawn blocks' (with the
+    core's), or schematics; every run of a bench must agree."""
+    kinds = set()
+    for folder in folders:
+        path = folder / "cells.spice"
+        if not path.is_file():
+            fail(f"a run folder of {bench} has no cells.spice")
+        text = path.read_text()
+        if "* eucaph, extracted" in text:
+            kinds.add("extracted macro")
+        elif "* eucaph_core, extracted" in text:
+            kinds.add("extracted blocks")
+        else:
+            kinds.add("schematic")
+    if len(kinds) != 1:
+        fail(f"the runs of {bench} mix netlists: {', '.join(sorted(kinds))}")
+    return kinds.pop()
 
 
 def load_ac():
@@ -183,7 +191,7 @@ def load_ac():
         corners[corner] = dict(data=data, f0=1e3 * printed(folder / "run.log", "f0_khz"),
                                f90_err=value(values, "ac", "allpass_f90", corner),
                                flatness=value(values, "ac", "allpass_flatness", corner))
-    return dict(corners=corners, netlist=core_netlist("ac", folders))
+    return dict(corners=corners, netlist=netlist_of("ac", folders))
 
 
 def load_loop():
@@ -208,7 +216,7 @@ def load_loop():
         fail(f"loop.dat at {corner} gives {phase_margin:.2f} deg and {gain_margin:.2f} dB, "
              f"values.csv {printed_pm:.2f} deg and {printed_gm:.2f} dB")
     return dict(corner=corner, margins=margins, data=data, crossover=crossover, flip=flip,
-                phase_margin=printed_pm, gain_margin=printed_gm, netlist=core_netlist("loop", folders))
+                phase_margin=printed_pm, gain_margin=printed_gm, netlist=netlist_of("loop", folders))
 
 
 def load_tran():
@@ -229,7 +237,7 @@ def load_tran():
                 err_pct=value(values, "tran", "function", TYPICAL),
                 err_square_pct=printed(post, "err_square_pct"),
                 overshoot_pct=printed(post, "overshoot_pct"),
-                netlist=core_netlist("tran", [folder]))
+                netlist=netlist_of("tran", [folder]))
 
 
 def load_trim():
@@ -242,7 +250,7 @@ def load_trim():
     folders = [OUT / "trim/spec/trim" / f"{TYPICAL}_sample_{seed}" for seed in seeds]
     present = [folder for folder in folders if folder.is_dir()]
     if len(present) == SAMPLES:
-        netlist = core_netlist("trim", present)
+        netlist = netlist_of("trim", present)
     elif not present:
         netlists = sorted({values[row, f"{TYPICAL} sample {seed}"][1] for row in rows.values() for seed in seeds})
         netlist = f"values.csv alone (netlist column: {', '.join(netlists)})"

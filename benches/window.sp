@@ -48,7 +48,7 @@ set width=400
 foreach level 0 0.5u 1u 1.5u 2u 2.5u 3u 3.5u 4u 4.5u 5u -0.5u -1u -1.5u -2u -2.5u -3u -3.5u -4u -4.5u -5u
   alter isrc dc = $level
   op
-  show m : vds vdsat id > window_show_{$level}.txt
+  show m : vds vdsat id w l > window_show_{$level}.txt
   print @isrc[dc] i(vprobe) > window_op_{$level}.txt
 end
 .endc

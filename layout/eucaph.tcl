@@ -382,9 +382,16 @@ via3 $gx $cm_y
 rect metal4 [expr {$dx - 0.3}] [expr {$cm_y - 0.3}] [expr {$gx + 0.3}] [expr {$cm_y + 0.3}]
 
 # iout leaves the core's output trunk for the right edge above the capacitor
-# column, so the output node stays short
+# column, so the output node stays short; the trunk is carried up past the
+# column's metal4 where the capacitors stand higher than the trunk reaches
 lassign [port_of eucaph_core outc] - - - - ox oy
-set iout_y [expr {$oy + 15.0}]
+set column_top 0
+foreach one [dict get [read_rects $cells/eucaph_core.mag] metal4] {
+    lassign $one - - mx2 my2
+    if {$core_x + $mx2 > $ox} { set column_top [expr {max($column_top, $core_y + $my2)}] }
+}
+set iout_y [expr {max($oy + 15.0, $column_top + 1.5)}]
+rect metal3 [expr {$ox - 0.25}] $oy [expr {$ox + 0.25}] [expr {$iout_y + 0.3}]
 via3 $ox $iout_y
 rect metal4 [expr {$ox - 0.3}] [expr {$iout_y - 0.3}] $width [expr {$iout_y + 0.3}]
 set pin_at(iout) [list metal4 [expr {$width - 0.5}] [expr {$iout_y - 0.3}] $width [expr {$iout_y + 0.3}]]

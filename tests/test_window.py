@@ -14,10 +14,9 @@ DEVICES = [("m.xdut.xcore.xoutput.xmkc.msky130_fd_pr__pfet_01v8_lvt", 0.20, -0.0
            ("m.xdut.xcore.xoutput.xmcn.msky130_fd_pr__nfet_01v8", 0.60, 0.01, 0.06, 1.4e-5),
            ("m.xdut.xcore.xoutput.xmxn.msky130_fd_pr__nfet_01v8_lvt", 0.15, 0.0, 0.07, 1.5e-5)]
 
-# outside the core, each with a margin of -250 mV
+# outside the section under test, with a margin of -250 mV
 OUTSIDE = [("m.xload.xcore.xoutput.xmkc.msky130_fd_pr__pfet_01v8_lvt", 0.05, 0.0, 0.3, -1.4e-5),
-           ("m.xdut.xdac.xmsn.msky130_fd_pr__pfet_01v8_lvt", 0.05, 0.0, 0.3, 2e-6),
-           ("m.xdut.xmt.msky130_fd_pr__pfet_01v8", -0.05, 0.0, -0.3, -2e-5)]
+           ("m.xload.xmt.msky130_fd_pr__pfet_01v8", -0.05, 0.0, -0.3, -2e-5)]
 
 
 def write(path, names, values):
@@ -102,10 +101,10 @@ def test_window_idle_device_not_counted(tmp_path):
     sweeps(tmp_path, devices=[*DEVICES, idle])
     values, notes = figures(run(tmp_path))
     assert values["margin_mv"] == pytest.approx(50, abs=1e-6)
-    assert any("3 of 4 core devices" in line for line in notes)
+    assert any("3 of 4 devices" in line for line in notes)
 
 
-def test_window_extracted_core_counted_alone(tmp_path):
+def test_window_section_under_test_counted_alone(tmp_path):
     devices = [("m.xdut.xcore.x17.msky130_fd_pr__nfet_01v8_lvt", 0.15, 0.0, 0.09, 1e-5),
                ("m.xdut.xcore.x4.msky130_fd_pr__pfet_01v8_lvt", -0.7, 0.0, -0.2, -1e-5),
                ("m.xload.xcore.x17.msky130_fd_pr__nfet_01v8_lvt", 0.05, 0.0, 0.09, 1e-5)]
@@ -113,7 +112,7 @@ def test_window_extracted_core_counted_alone(tmp_path):
     values, notes = figures(run(tmp_path))
     assert values["margin_mv"] == pytest.approx(60, abs=1e-6)
     assert any("worst device m.xdut.xcore.x17.msky130_fd_pr__nfet_01v8_lvt" in line for line in notes)
-    assert any("2 of 2 core devices" in line for line in notes)
+    assert any("2 of 2 devices" in line for line in notes)
     assert "xload" not in (tmp_path / "window.txt").read_text()
 
 
@@ -150,11 +149,11 @@ def test_window_op_off_the_sweep_fails(tmp_path):
     assert failed(run(tmp_path))
 
 
-def test_window_show_without_core_devices_fails(tmp_path):
+def test_window_show_without_section_devices_fails(tmp_path):
     sweeps(tmp_path)
     (tmp_path / "window_show_-1.5u.txt").write_text(show(-1.5e-6, OUTSIDE))
     done = run(tmp_path)
-    assert failed(done) and "m.xdut.xcore." in done.stderr
+    assert failed(done) and "m.xdut." in done.stderr
 
 
 def test_window_core_devices_that_change_between_points_fail(tmp_path):
@@ -212,3 +211,30 @@ def test_window_missing_device_parameter_fails(tmp_path):
 
 def test_window_no_run_folder_fails(tmp_path):
     assert failed(run(tmp_path / "absent"))
+
+
+def sized_show(level, devices):
+    lines = []
+    for name, vds, slope, vdsat, current, width, length in devices:
+        lines += [f"{name}:", f"    {'model':<19}= x:plowvt_model.35"]
+        numbers = (vds + slope * level * 1e6, vdsat, current, width * 1e-6, length * 1e-6)
+        lines += [f"{key:>11} {value: 21.6g}" for key, value in zip(("vds", "vdsat", "id", "w", "l"), numbers)]
+    return "\n".join(lines) + "\n"
+
+
+FLAT = [("m.xdut.x17.msky130_fd_pr__nfet_01v8_lvt", 0.15, 0.0, 0.09, 1e-5, 5.63, 0.5),
+        ("m.xdut.x40.msky130_fd_pr__pfet_01v8_lvt", 0.001, 0.0, 0.5, 1e-6, 0.84, 0.35),
+        ("m.xload.x17.msky130_fd_pr__nfet_01v8_lvt", 0.05, 0.0, 0.09, 1e-5, 5.63, 0.5)]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_window_switches_of_a_flat_extraction_left_out_by_size(tmp_path, order):
+    sweeps(tmp_path)
+    for path in tmp_path.glob("window_show_*.txt"):
+        level = 0.0 if path.stem.endswith("_0") else float(path.stem.split("_")[-1].rstrip("u")) * 1e-6
+        path.write_text(sized_show(level, FLAT[::order]))
+    values, notes = figures(run(tmp_path, "--switch-size", "0.84x0.35"))
+    assert values["margin_mv"] == pytest.approx(60)
+    assert any("worst device m.xdut.x17.msky130_fd_pr__nfet_01v8_lvt" in line for line in notes)
+    values, _ = figures(run(tmp_path))
+    assert values["margin_mv"] == pytest.approx(-499)

@@ -11,7 +11,7 @@ FULL_SCALE = 10e-6
 SCALE = "i-sweep"
 OUTPUT = "i(vprobe)"
 SOURCE = "@isrc[dc]"
-CORE = "m.xdut.xcore."
+SECTION = "m.xdut."
 SAME_POINT = 1e-9
 SAME_LEVEL = 1e-12
 OP_FILE = re.compile(r"window_op_(.+)\.txt")
@@ -96,8 +96,8 @@ def operating_point(path):
     return values[SOURCE], values[OUTPUT]
 
 
-# the core's devices at an op for every sweep point
-def operating_points(folder, iin, iout):
+# the section's devices at an op for every sweep point, switches left out
+def operating_points(folder, iin, iout, prefix=SECTION, sizes=()):
     found = []
     for path in sorted(folder.iterdir()):
         named = OP_FILE.fullmatch(path.name)
@@ -120,10 +120,10 @@ def operating_points(folder, iin, iout):
 
         show = folder / f"window_show_{label}.txt"
         try:
-            devices = headroom.select(headroom.parse(show), CORE, [])
+            devices = headroom.select(headroom.parse(show), prefix, [], sizes)
         except waves.BadData as error:
             raise waves.BadData(f"{show.name}: {error}") from None
-        shows.append({device["name"]: device for device in devices})
+        shows.append({device["name"]: device for device in devices if not device["switch"]})
     unused = [label for label, *_ in found if label not in used]
     if unused:
         raise waves.BadData(f"window_op_{unused[0]}.txt lies on neither sweep")
@@ -131,7 +131,7 @@ def operating_points(folder, iin, iout):
     names = sorted(shows[0])
     for level, show in zip(iin, shows):
         if sorted(show) != names:
-            raise waves.BadData(f"the op at iin = {level * 1e6:.3g} uA holds other core devices than at "
+            raise waves.BadData(f"the op at iin = {level * 1e6:.3g} uA holds other devices than at "
                                 f"{iin[0] * 1e6:.3g} uA")
     devices = {name: {key: np.array([show[name][key] for show in shows]) for key in headroom.WANTED} for name in names}
     return devices, np.array(differences)
@@ -141,12 +141,16 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("sweeps", nargs="*", default=["window_up.dat", "window_down.dat"],
                         help="wrdata outputs, relative to SIGNOFF_DIR")
-    sweeps = parser.parse_args().sweeps
+    parser.add_argument("--prefix", default=SECTION, help="count only devices whose names start with this")
+    parser.add_argument("--switch-size", action="append", default=[], type=headroom.size, metavar="WxL",
+                        help="drawn size in um of switch devices, left out")
+    arguments = parser.parse_args()
+    sweeps = arguments.sweeps
 
     try:
         folder = waves.run_folder()
         iin, iout, levels = parse([folder / sweep for sweep in sweeps])
-        devices, differences = operating_points(folder, iin, iout)
+        devices, differences = operating_points(folder, iin, iout, arguments.prefix, arguments.switch_size)
     except waves.BadData as error:
         waves.fail(error)
 
@@ -172,12 +176,12 @@ def main():
         waves.note(f"{LEVELS[name]} {name} from {level.min():.3f} to {level.max():.3f} V")
     waves.note(f"every op within {np.abs(differences).max() * 1e9:.3g} nA of the sweep")
     if not active.any():
-        waves.note(f"no margin_mv: none of {len(names)} core devices carries more than 10 nA")
+        waves.note(f"no margin_mv: none of {len(names)} devices carries more than 10 nA")
         return
     device, point = np.unravel_index(np.argmin(counted), counted.shape)
     waves.figure("margin_mv", counted[device, point] * 1e3)
     waves.note(f"worst device {names[device]} at iin = {iin[point] * 1e6:.3g} uA, "
-               f"{int(active.all(axis=1).sum())} of {len(names)} core devices conduct at every point")
+               f"{int(active.all(axis=1).sum())} of {len(names)} devices conduct at every point")
 
 
 if __name__ == "__main__":

@@ -5,7 +5,10 @@ The shortest benches were run once at the crossings of the specification's
 ranges, outside CI, by ``make crossings JOBS=5`` (``benches/crossings.py``,
 which writes a configuration of its own with these corners under
 build/crossings), on the drawn core of commit 6c3a033 (its C-only extraction,
-with the bias block, the DAC and the all-pass R and C as schematics). The
+with the bias block, the DAC and the all-pass R and C as schematics). They
+have not been run again since the whole section was drawn, although the
+macro's wiring on p lowers the gain margin by about 0.8 dB; this is listed
+as open. The
 crossings are slow and cold at the high supply, fast and hot at the low
 supply, and each process corner with the other passive corner: ff 85 C with
 high R and C is where the gain-bandwidth is lowest, and ss -40 C with low R

@@ -8,7 +8,10 @@ loop-path note's change by a reviewer who ran its own copies of the benches
 (H1 to H5). The drawn core was reviewed against its sign-off run (D1 to D7),
 the plan of the second revision by reading (W1 to W5), and the second
 revision's note (Loop path, poles and offset) by two reviewers who ran their
-own decks before any device was sized (P1 to P7). This table keeps each finding with the
+own decks before any device was sized (P1 to P7). The drawn section (bias
+block, trim DAC and macro) was reviewed against its drawing and extraction by
+a reviewer who ran its own extractions and two short benches (M1 to M11).
+This table keeps each finding with the
 case that failed, its severity, the fix in this design and the bench or run
 that covers it. A row that a bench covers but does not yet meet is on the
 pending list of the sign-off configuration.
@@ -387,3 +390,80 @@ pending list of the sign-off configuration.
      - The feedback copy and the static share are cascoded at the shunt's drain
        voltage; the k budget adds drift linearly (Loop path, poles and offset).
      - rin at three supplies
+   * - M1
+     - The loop, cmfb and poles benches carried the macro's total capacitance on
+       p and n as lumps, counting again what the core's and the DAC's own
+       extractions hold (72 fF on p, 50 fF on n, 38 fF from p to n), and left
+       out op (48.8 fF); the gain margin at tt read 5.23 dB against 5.86.
+     - moderate
+     - The lumps are what the macro's extraction adds to the three blocks'
+       own on p, n, iin and op (doc/layout.rst, Capacitance at the sensitive
+       nodes).
+     - loop (phase_margin, gain_margin), cmfb, poles
+   * - M2
+     - The pending gain margin row gave the figures from before the macro.
+     - minor
+     - The row gives the loop bench's figures with the macro's wiring.
+     - loop (gain_margin)
+   * - M3
+     - The ibias track's metal4 reached 0.3 um past the macro's left edge,
+       outside the abstract's size.
+     - moderate
+     - The track stops at the edge.
+     - eucaph_macro (lef, drc)
+   * - M4
+     - The abstract obstructs metal4 only up to y = 253.9 um and metal5 not at
+       all, so a router may run over the core's gain-node trunks and the
+       capacitor array; a 1.6 um metal5 wire over the array adds 12 fF, which
+       the extraction books on p although it faces the iin plates.
+     - moderate
+     - Not mended: Magic's ``lef write -hide`` obstructs each layer over its
+       drawn extent, and obstruction paint over the cell did not reach the
+       abstract. Listed on signoff/pending, and the layout notes tell the
+       integrator to keep metal4 and metal5 off the macro.
+     - signoff/pending (macro_abstract_routing)
+   * - M5
+     - The tap strips of the core, the bias block and the DAC reached metal at
+       one end only, so their far ends hung on up to 24 kOhm of li1.
+     - moderate
+     - Every tap strip under a row is strapped on metal1 along its length
+       (strap_along in layout/shapes.tcl). The second strip over a tall core
+       row, which the terminal straps cross, is still strapped at one end.
+     - eucaph_core, eucaph_bias, eucaph_trimdac, eucaph_macro (drc, lvs)
+   * - M6
+     - About 0.4 um of each pin's metal lies under neither a pin nor an
+       obstruction in the abstract.
+     - minor
+     - Not mended; the lef check of the sign-off tool, which requires all
+       metal under a pin or an obstruction, passes on this abstract.
+     - eucaph_macro (lef)
+   * - M7
+     - The macro's script failed to save the cut-back capacitor cell under a
+       name that was taken, and waited on a prompt.
+     - minor
+     - The cell is saved in place.
+     - make layout (build/layout/eucaph.log)
+   * - M8
+     - The layout notes held merge text and said the blocks were not drawn.
+     - minor
+     - Rewritten.
+     - doc/layout.rst
+   * - M9
+     - The DAC's code trunks couple 3 to 4 fF each into p and n.
+     - minor
+     - Not mended; the codes are static in operation.
+     - none
+   * - M10
+     - p carries 252 fF to vss and n 47 fF, so substrate noise becomes a
+       differential input (about 129 nA for 10 mV at 10 MHz).
+     - minor
+     - Not mended; the bottom plates belong on p by the plan. No bench injects
+       substrate noise.
+     - none
+   * - M11
+     - The macro's join of cmd and cmg over the core couples 11.8 fF into the
+       gain node's Rc line on one side only; the cmfb bench runs the core with
+       the two apart.
+     - minor
+     - Not mended.
+     - none

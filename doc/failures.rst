@@ -459,3 +459,83 @@ ss / ff (dac bench), and the production procedure's LSB went to 70 nA. Every
 seed is now trimmed to 33.5 nA or less, against a bound of half the largest
 step (35.3 nA at tt in the model bench).
 
+
+Drawn section
+-------------
+
+All-pass capacitor as one plate
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The schematic's C was one cap_mim_m3_1 of 99.85 um square, which the kit's
+KLayout deck refuses (capm.6: no MIM plate wider than 40 um). C is now nine
+units of 33.14 um in a 3 by 3 array, which give the same 20.00 pF, and the
+schematic, the benches that build the section inline and the benches' kit
+reference (one unit, times nine) follow the drawing.
+
+False coupling over the capacitor's top plates
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the kit generator's full top contact, Magic's extraction put 0.88 pF
+between iin and p, because it counts metal4 over a MIM plate as coupling to
+the bottom plate although the top plate lies between them; a full-length
+contact strip still left 72 fF, and the -90 degree frequency at ff read
+-2.30 % on the macro (macro_f90 by ``signoff sim`` of the macro's
+configuration on its first drawings). Each top plate is now contacted over
+0.66 um by 2 um at one corner and the contacts are joined by a narrow metal4
+bus in the gaps between the rows, which leaves 13.7 fF from iin to p and
+-1.957 % at ff (``signoff run signoff/eucaph_macro.toml`` on the drawing of
+commit cdd073a).
+
+Trim DAC step after the bias block was drawn
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The bias block's ibias diode is drawn in 5 um fingers, and the kit's models
+are binned by finger width, so with the schematic stating the drawn fingers
+the DAC's step rose from 70.5 to 73.35 nA at tt (dac bench, schematic). The
+reference copy xmn4 went from l = 9.3 to l = 9.68, which gives 70.5 nA at tt
+again. The same fingers raised the section's supply power from 1.278 to
+1.284 mW at tt (startup bench on the extracted blocks), under the 1.3 mW
+limit.
+
+Benches that named devices of the schematic
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+On the macro's flat extraction the headroom bench stopped, because its post
+picked out the DAC's code drivers and switches by their schematic names, and
+the model bench stopped, because the noise bench looked for R as xdut.xr. The
+extraction renumbers every device. The headroom post now takes the switches by
+their drawn sizes (0.42/0.15, 0.84/0.15 and 0.84/0.35, which only the DAC
+uses), and the noise bench takes R as the one res_high_po from iin to n in the
+subcircuit eucaph, whatever its name.
+
+Window bench on the macro and the compensation fault
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first CI run on the macro (``.ci/run`` on commit a006f68) ended with two
+errors. The window bench's post picked the core's devices by the name prefix
+m.xdut.xcore., which the macro's flat extraction does not have, so both
+window rows gave no value. It now counts every device of the section under
+test and leaves out the DAC's code drivers and switches by their drawn sizes,
+as the headroom bench does. The planted compensation fault draws the core's
+Cc three times too large, and the core's capacitor column then rose into the
+metal4 line that carries iout from the core's outc trunk at a fixed height
+above the trunk's foot, which shorted iout to vss, so the macro could not be
+extracted and the fault was not caught. The macro's script now reads the
+top of the core's metal4 right of the outc trunk and carries the trunk up
+past it; the macro with the fault extracts and matches its schematic.
+
+Loop with the macro's wiring on p
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The macro adds 212 fF on p (187 fF of it the MIM bottom plates over the
+substrate), 18.7 fF between p and n, 13.3 fF on n and 48.8 fF on op to what
+the blocks' own extractions hold. The loop bench, with these as lumped
+capacitors, gives a gain margin of 5.86 / 5.29 / 6.10 dB at tt / ss / ff
+against 6.69 / 6.05 / 6.94 with the earlier estimate of 50 fF on each of iin,
+p and n, and a phase margin of 63.6 / 67.8 / 59.9 degrees (``signoff sim`` of
+the loop bench on commit a006f68). The square wave's overshoot on the macro
+read 31.6 % at tt against 21.9 % with the blocks extracted and no macro
+wiring (tran bench on a clone of commit bce389a). The bottom plates belong on
+the low-impedance input by the plan, and cap_mim_m3_1 is the specification's
+capacitor, so this is not mended; gain_margin stays pending with these
+figures.

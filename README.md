@@ -20,14 +20,14 @@ cell that pulls the input resistance toward zero while keeping it positive. A
  trim5..0 --> trim DAC --> n or p            ibias --> bias --> all blocks
 ```
 
-| pin | kind | function |
-|---|---|---|
-| iin | current in | section input (node X) |
-| iout | current out | section output, into the next section's iin |
-| ibias | current in | 10 uA bias current, sourced into the pin from vdd |
-| trim5 | logic in | sign: 0 adds current at n (iout rises), 1 at p (iout falls) |
-| trim4 to trim0 | logic in | magnitude, 16, 8, 4, 2, 1 LSB of 70 nA |
-| vdd, vss | supply | 1.71 to 1.89 V, -40 to 85 C |
+| pin | kind | function | metal | place on the macro (um) |
+|---|---|---|---|---|
+| iin | current in | section input (node X) | metal4 | right edge, y 119.2 to 119.8 |
+| iout | current out | section output, into the next section's iin | metal4 | right edge, y 232.8 to 233.4 |
+| ibias | current in | 10 uA bias current, sourced into the pin from vdd | metal4 | left edge, y 127.5 to 128.0 |
+| trim5 | logic in | sign: 0 adds current at n (iout rises), 1 at p (iout falls) | metal3 | bottom edge, x 401.3 to 401.8 |
+| trim4 to trim0 | logic in | magnitude, 16, 8, 4, 2, 1 LSB of 70 nA | metal3 | bottom edge, x 402.3 to 406.8, 1 um apart |
+| vdd, vss | supply | 1.71 to 1.89 V, -40 to 85 C | metal4 | right edge, y 132.5 to 136.5 and 137.0 to 141.0 |
 
 The circuit is hand-written SPICE, one block a file in circuit/; the trim DAC's
 repeated unit lines are written by circuit/gen_trimdac.py (`make trimdac`).
@@ -38,70 +38,99 @@ procedure is production/eucaph_trim.py. The datasheet is doc/datasheet.md.
 
 ## Results
 
-The core is drawn (doc/layout.rst), and every row below is signed off on its
-C-only extraction, with the bias block, the trim DAC and the all-pass R and C
-as schematics.
+The whole section is drawn (doc/layout.rst): the core, the bias block and the
+trim DAC each by its own script, and the macro eucaph, which places them and
+draws the all-pass R and C and the op termination, with its pins and its
+abstract.
 
-![The drawn core, 582.8 um by 242.5 um](doc/layout.png)
+![The drawn macro, 586.4 um by 388.0 um](doc/layout_macro.png)
+
+| cell | width x height (um) | area (um2) |
+|---|---|---|
+| eucaph (macro) | 586.4 x 388.0 | 227 500 |
+| eucaph_core | 582.8 x 242.5 | 141 300 |
+| eucaph_trimdac | 219.5 x 102.7 | 22 540 |
+| eucaph_bias | 73.4 x 28.9 | 2 120 |
 
 Each cell gives tt / ss / ff (tt 1.8 V 27 C, ss 1.71 V -40 C with high R and
-C, ff 1.89 V 85 C with low R and C). The extracted and model columns come from
-`signoff run signoff/eucaph.toml` on the circuits and drawing of commit
-6c3a033 (the second revision; 40 min 31 s on 8 cores). The input-resistance
+C, ff 1.89 V 85 C with low R and C). The netlist column says what each row
+simulates, all C-only extractions: the macro (the whole drawn section, flat,
+with the load section drawn as well), the core alone, the DAC with the bias
+block, or the blocks (core, DAC and bias block with the kit's R and C, and
+what the macro's extraction adds on p, n, iin and op as lumped capacitors),
+for the benches that open a loop inside the section. The figures come from
+run M, `signoff run signoff/eucaph.toml` inside `.ci/run` on a fresh clone of
+commit a006f68. In that run the two window rows gave no value, because the
+window bench still picked the core's devices by their hierarchical names; their
+figures come from `signoff sim signoff/eucaph.toml window` at the three
+corners on commit cfac3db, whose extraction is the same. The input-resistance
 rows run at 1.71, 1.8 and 1.89 V at each corner, and their cells give the
 least and greatest of the three; rows with samples ran 30 fixed seeds at each
 of their corners, and their cells give the least and greatest seed. The model
-column is printed by the model bench in that run. Schematic figures of the
-second revision are in Design failures (doc/failures.rst).
+column is printed by the model bench in run M.
 
-| row | limit | extracted | model | state |
-|---|---|---|---|---|
-| function_tt (tran, % of pk-pk) | <= 3 | 1.00 / - / - | - | met |
-| function (tran, % of pk-pk) | <= 3 | 1.00 / 1.02 / 1.05 | - | met |
-| gain (openloop, dB) | >= 75 | 77.5 / 75.2 / 76.1 | - | met |
-| gbw (openloop, MHz) | >= 30 | 16.5 / 17.9 / 15.5 | - | pending |
-| rin_p (rin, Ohm at 10 kHz, 1.71 to 1.89 V) | 10 to 100 | 52.2 to 55.2 / 42.1 to 45.2 / 72.3 to 75.9 | - | met |
-| rin_n (rin, Ohm at 10 kHz, 1.71 to 1.89 V) | 10 to 100 | 64.1 to 67.6 / 45.9 to 52.2 / 71.6 to 77.1 | - | met |
-| rin_p_positive (smallest, 1 Hz to 1 GHz, Ohm) | >= 0 | 49.6 to 49.9 / 32.4 to 38.5 / 66.6 to 67.7 | - | met |
-| rin_n_positive (smallest, 1 Hz to 1 GHz, Ohm) | >= 0 | 53.3 to 53.7 / 38.7 to 43.6 / 66.6 to 67.7 | - | met |
-| rin_p_mismatch (30 seeds, Ohm) | 10 to 100 | 30.9 to 83.1 / 18.1 to 74.8 / 52.3 to 129.1 | - | pending |
-| rin_n_mismatch (30 seeds, Ohm) | 10 to 100 | 11.9 to 96.0 / -181.6 to 85.7 / 27.0 to 97.3 | - | pending |
-| phase_margin (loop, deg) | >= 55 | 64.3 / 68.5 / 60.5 | - | met |
-| cmfb_phase_margin (cmfb, deg) | >= 45 | 89.2 / 90.1 / 89.1 | - | met |
-| startup (startup, us) | <= 20 | 0.13 / 1.17 / 0 | - | met |
-| power (startup, mW) | <= 1.3 | 1.28 / - / - | - | met |
-| offset_untrimmed (trim, 30 seeds, nA) | printed | -2098 to 1544 / - / - | - | printed |
-| offset_trimmed (trim, 30 seeds, nA) | <= 40 | 0.70 to 33.5 / - / - | - | met |
-| trim_range (trim, 30 seeds, nA) | >= 1200 | 2053 to 2268 / - / - | - | met |
-| dac_monotonic (dac, smallest step, nA) | > 0 | 70.5 / 69.1 / 71.5 | - | met |
-| dac_monotonic_mismatch (30 seeds, nA) | > 0 | 62.6 to 70.1 / - / - | - | met |
-| allpass_f90 (ac, %) | -2 to 2 | -1.46 / -1.13 / -1.90 | -1.42 / -1.07 / -1.82 | met |
-| allpass_flatness (ac, dB) | <= 0.3 | 0.163 / 0.164 / 0.173 | - | met |
-| model_agreement (model, %) | <= 1 | - / - / - | 0.042 / 0.061 / 0.079 | met |
-| rout (stretch, Mohm) | >= 10 | 21.3 / 20.7 / 18.7 | - | met |
-| offset_drift (stretch, trim, 30 seeds, nA) | <= 40 | 5.83 to 300.0 / - / - | - | missed |
-| headroom (project, smallest Vds - Vdsat, mV) | >= 0 | 74.4 / 43.4 / 51.0 | - | met |
-| gain_margin (project, loop, dB) | >= 10 | 6.81 / 6.22 / 7.04 | - | pending |
-| window_error (project, DC iin +-5 uA, % of 10 uA) | <= 3 | 0.133 / 0.159 / 0.152 | - | met |
-| window_saturation (project, every core device, mV) | >= 0 | 73.0 / 28.9 / 49.5 | - | met |
+| row | limit | netlist | extracted | model | state |
+|---|---|---|---|---|---|
+| function_tt (tran, % of pk-pk) | <= 3 | macro | 1.65 / - / - | - | met |
+| function (tran, % of pk-pk) | <= 3 | macro | 1.65 / 1.93 / 1.48 | - | met |
+| gain (openloop, dB) | >= 75 | core | 77.9 / 75.7 / 76.4 | - | met |
+| gbw (openloop, MHz) | >= 30 | core | 16.5 / 18.1 / 15.4 | - | pending |
+| rin_p (rin, Ohm at 10 kHz, 1.71 to 1.89 V) | 10 to 100 | core | 54.2 to 57.1 / 43.8 to 47.4 / 75.8 to 79.0 | - | met |
+| rin_n (rin, Ohm at 10 kHz, 1.71 to 1.89 V) | 10 to 100 | core | 64.7 to 68.0 / 46.1 to 53.3 / 71.9 to 76.8 | - | met |
+| rin_p_positive (smallest, 1 Hz to 1 GHz, Ohm) | >= 0 | core | 50.7 to 51.0 / 33.0 to 40.0 / 68.1 to 68.6 | - | met |
+| rin_n_positive (smallest, 1 Hz to 1 GHz, Ohm) | >= 0 | core | 54.4 to 54.8 / 39.5 to 45.2 / 68.1 to 69.1 | - | met |
+| rin_p_mismatch (30 seeds, Ohm) | 10 to 100 | core | 34.2 to 95.5 / 24.7 to 85.4 / 54.8 to 172.9 | - | pending |
+| rin_n_mismatch (30 seeds, Ohm) | 10 to 100 | core | 13.3 to 79.4 / 0.1 to 67.7 / -25.9 to 89.0 | - | pending |
+| phase_margin (loop, deg) | >= 55 | blocks | 63.6 / 67.8 / 59.9 | - | met |
+| cmfb_phase_margin (cmfb, deg) | >= 45 | blocks | 89.2 / 90.1 / 89.1 | - | met |
+| startup (startup, us) | <= 20 | macro | 0.13 / 1.18 / 0 | - | met |
+| power (startup, mW) | <= 1.3 | macro | 1.288 / - / - | - | met |
+| offset_untrimmed (trim, 30 seeds, nA) | printed | macro | -1580 to 1620 / - / - | - | printed |
+| offset_trimmed (trim, 30 seeds, nA) | <= 40 | macro | 0.50 to 36.8 / - / - | - | met |
+| trim_range (trim, 30 seeds, nA) | >= 1200 | macro | 2044 to 2267 / - / - | - | met |
+| dac_monotonic (dac, smallest step, nA) | > 0 | DAC and bias | 70.5 / 71.4 / 69.9 | - | met |
+| dac_monotonic_mismatch (30 seeds, nA) | > 0 | DAC and bias | 60.4 to 70.5 / - / - | - | met |
+| allpass_f90 (ac, %) | -2 to 2 | macro | -1.50 / -1.15 / -1.96 | -1.40 / -1.04 / -1.81 | met |
+| allpass_flatness (ac, dB) | <= 0.3 | macro | 0.158 / 0.159 / 0.167 | - | met |
+| model_agreement (model, %) | <= 1 | macro | - / - / - | 0.099 / 0.113 / 0.147 | met |
+| rout (stretch, Mohm) | >= 10 | core | 21.9 / 21.1 / 19.4 | - | met |
+| offset_drift (stretch, trim, 30 seeds, nA) | <= 40 | macro | 6.28 to 287.0 / - / - | - | missed |
+| headroom (project, smallest Vds - Vdsat, mV) | >= 0 | macro | 82.1 / 23.7 / 54.2 | - | met |
+| gain_margin (project, loop, dB) | >= 10 | blocks | 5.86 / 5.29 / 6.10 | - | pending |
+| window_error (project, DC iin +-5 uA, % of 10 uA) | <= 3 | macro | 0.130 / 0.158 / 0.145 | - | met |
+| window_saturation (project, every device of the section, mV) | >= 0 | macro | 80.7 / 23.7 / 52.7 | - | met |
 
-The dac bench now holds the DAC with its own bias and both outputs at the
-input level, and the trim bench drives the DAC through the core. The LSB is
-70 nA, so that the range covers the raw offset of every seed (the largest,
-seed 25, reads -2098 nA). The sign-off tool's notes and values file label
-these rows "schematic"; the core's netlist in that run is its extraction
-(build/signoff/eucaph/netlists/eucaph_core.spice, with its wiring
-capacitors), and the same notes name only the bias block and the DAC as
-simulated with no layout extracted.
+The drawn blocks' own configurations (signoff/eucaph_core.toml,
+signoff/eucaph_bias.toml, signoff/eucaph_trimdac.toml and
+signoff/eucaph_macro.toml) each ended SIGNOFF PASS in the same `.ci/run`:
+zero DRC errors in KLayout and Magic and an LVS match for every cell, the
+macro's abstract through the lef check, the planted layout faults of the core
+and of the macro caught, and each block's own row at the three corners:
 
-The tran bench prints the square wave's overshoot, 24.1 / 25.3 / 31.1 % in
-the same run, against the second revision's 15 % target, which is not met;
-the ff corner at 1.71 V is in doc/crossings.rst.
+| configuration | row | limit | tt / ss / ff |
+|---|---|---|---|
+| eucaph_core | core_gain (dB) | >= 75 | 77.9 / 75.7 / 76.4 |
+| eucaph_bias | bias_margin (replica cascodes, mV) | >= 0 | 87.1 / 74.1 / 108.5 |
+| eucaph_trimdac | trimdac_monotonic (DAC alone, smallest step, nA) | > 0 | 69.8 / 69.7 / 69.8 |
+| eucaph_macro | macro_f90 (ac on the macro, %) | -2 to 2 | -1.50 / -1.15 / -1.96 |
+
+Compared with the drawn core alone (commit 6c3a033), the macro's wiring
+moves three things. The -90 degree frequency at ff went from -1.90 to
+-1.96 %, mostly from the 39 fF that the macro adds at node X; the MIM plates'
+top contacts are cut back to one corner because Magic's extraction otherwise
+books 0.88 pF between iin and p (Design failures, false coupling over the
+capacitor's top plates). The MIM bottom plates put 187 fF on p, which lowers
+the gain margin by about 0.8 dB and raises the square wave's overshoot to
+30.9 / 30.4 / 36.0 % (tran, run M) against the second revision's 15 % target.
+The rin mismatch rows draw other seeds' values than before, because the
+extraction numbers its devices anew after every change of the drawing; their
+spread is the same, and they stay pending.
 
 The openloop bench also prints the common-mode gain, I(outn) for equal
-currents into both inputs. On the extraction it is -37.7 and -29.7 dB at
-159 kHz and 1 MHz at tt, -30.8 and -27.7 dB at ss, and -44.8 and -30.2 dB at
-ff; the plan's -40 dB at 159 kHz is met only at ff.
+currents into both inputs; on the core's extraction of the second revision
+it was -37.7 and -29.7 dB at 159 kHz and 1 MHz at tt, -30.8 and -27.7 dB at
+ss, and -44.8 and -30.2 dB at ff (run on commit 6c3a033); the plan's -40 dB
+at 159 kHz is met only at ff.
 
 ### Model
 
@@ -112,40 +141,48 @@ admittance of outc, the kit's R and C with their parasitic capacitance at
 node X, and the DAC's current at every code. It then simulates the section into
 a second section and compares the two -90 degree frequencies. The planted
 compensation fault (Cc three times too large) moves the model's figures. With
-the fault's patch applied to a clone of commit b38e24d (`signoff sim
-signoff/eucaph.toml model` at each corner):
+the fault's patch applied to a clone of commit a006f68, whose macro then
+stands 26.4 um wider around the larger capacitors (`signoff sim
+signoff/eucaph.toml model` at each corner on the macro's extraction; the
+layout script of commit cfac3db, which carries iout past the taller capacitor
+column), against run M:
 
 | figure | tt / ss / ff | with the fault |
 |---|---|---|
-| gain-bandwidth product, MHz | 16.28 / 17.87 / 15.20 | 6.53 / 7.20 / 6.15 |
-| model f-90 error against 1/(2 pi R C), % | -1.50 / -1.13 / -1.99 | -2.85 / -2.15 / -3.75 |
-| transistors' f-90 error, % | -1.51 / -1.15 / -1.97 | -3.01 / -2.33 / -3.88 |
-| agreement, % | 0.010 / 0.018 / 0.024 | 0.156 / 0.181 / 0.131 |
+| gain-bandwidth product, MHz | 16.46 / 18.10 / 15.37 | 6.30 / 6.86 / 5.97 |
+| model f-90 error against 1/(2 pi R C), % | -1.40 / -1.04 / -1.81 | -2.87 / -2.16 / -3.75 |
+| transistors' f-90 error, % | -1.50 / -1.15 / -1.96 | -3.07 / -2.41 / -3.96 |
+| agreement, % | 0.099 / 0.113 / 0.147 | 0.205 / 0.248 / 0.225 |
 
 The fault's sign-off entry fails allpass_f90, which the transistors miss at
 every corner with it.
 
-In the sign-off run on commit 6c3a033 (extracted core), the model bench's
-.noise run of the section (Sparse 1.3 solver, as KLU gives no noise) gives an
-output noise at iout of 22.56 / 22.56 / 22.62 pA/sqrt(Hz) at 159.15 kHz and
-21.99 / 21.85 / 22.22 nA rms from 1 kHz to 1 MHz, against 16.95 / 17.58 /
-16.53 pA/sqrt(Hz) before the second revision (run on commit b38e24d), because
-the input cells gained the fold, the follower's feed and a larger static
-sink; the 50 kOhm resistor's share is 0.81 / 0.75 / 0.82 pA/sqrt(Hz), within
-0.7 % of its 4kT/R current noise through 2 sC/(G + sC).
+In run M (the macro's extraction), the model takes node X's capacitance
+beside C as 47.5 / 49.1 / 45.8 fF, the R end's and the C top plate's share
+from the kit plus every capacitor that the extraction puts on iin. The model
+bench's .noise run of the section (Sparse 1.3 solver, as KLU gives no noise)
+gives an output noise at iout of 22.33 / 22.32 / 22.38 pA/sqrt(Hz) at
+159.15 kHz and 21.78 / 21.63 / 21.99 nA rms from 1 kHz to 1 MHz, against
+16.95 / 17.58 / 16.53 pA/sqrt(Hz) before the second revision (run on commit
+b38e24d), because the input cells gained the fold, the follower's feed and a
+larger static sink; the 50 kOhm resistor's share is 0.81 / 0.75 / 0.82
+pA/sqrt(Hz), within 0.7 % of its 4kT/R current noise through 2 sC/(G + sC).
 
 The crossings of the ranges (supply and temperature corners crossed, and the
 passive corners swapped) were run on the drawn core of commit 6c3a033 and are
 in doc/crossings.rst; the output window at ff 85 C, 1.89 V with high R and C
-misses (-28.4 mV) and is listed.
+missed (-28.4 mV) and is listed. They have not been run again on the macro's
+extraction, which is listed as well.
 
 ### Raw offset
 
 The trim bench, which runs the production trim procedure with ngspice as the
-tester, gives a raw offset at iout of -2098 to 1544 nA over the 30 seeds
-(sample sigma 886 nA) on the extraction in the sign-off run on commit 6c3a033,
-against 0.65 uA in the second revision's plan, and trims every seed to 33.5 nA
-or less with the 70 nA LSB. The offset budget bench (`make offset-budget`,
+tester, gives a raw offset at iout of -1580 to 1620 nA over the 30 seeds
+(sample sigma 703 nA) on the macro's extraction in run M, against 0.65 uA in
+the second revision's plan, and trims every seed to 36.8 nA or less with the
+70 nA LSB. The seeds draw other values than on the drawn core alone (-2098 to
+1544 nA, sigma 886 nA, on commit 6c3a033), because the extraction numbers its
+devices anew. The offset budget bench (`make offset-budget`,
 schematic of commit 4f43f62 at tt, kit mismatch; the later commits change
 only Cc and the DAC's reference, which do not enter at code 0) steps every
 device by its one-sigma threshold mismatch and gives these terms,
@@ -178,7 +215,9 @@ The section's transient at typical, printing its figures:
 
     make tran
 
-The drawn core (build/layout/eucaph_core.gds) and its picture:
+The drawn cells (build/layout/eucaph_core.gds, eucaph_bias.gds,
+eucaph_trimdac.gds, and the macro eucaph.gds with its abstract eucaph.lef),
+each printing its size, and the pictures of the core and the macro:
 
     make layout
     make layout-png
@@ -193,8 +232,8 @@ doc/datasheet.md gives the procedure and its exit codes):
 
     python3 production/eucaph_trim.py part.csv
 
-The datasheet's plots, from their own runs (about 15 minutes on 2 cores; the
-script needs matplotlib):
+The datasheet's plots, from their own runs (75 minutes on 2 cores beside a CI
+run on the macro's extraction; the script needs matplotlib):
 
     make datasheet JOBS=2
 
@@ -208,13 +247,18 @@ with ngspice, Magic, netgen and KLayout and the sky130A kit under $PDK_ROOT;
 the tests also need python3 with numpy and pytest. `signoff run` ends with
 one verdict line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed is on the pending list, signoff/pending, which `make
-test` prints first. `make test` runs signoff/eucaph_core.toml (DRC, LVS, the
-core's gain and the planted wrong connection) before signoff/eucaph.toml.
+test` prints first. `make test` runs the drawn blocks' own configurations
+(signoff/eucaph_core.toml, eucaph_bias.toml, eucaph_trimdac.toml and
+eucaph_macro.toml: DRC, LVS, the abstract, each one's row and the planted
+layout faults) before signoff/eucaph.toml.
 
-On a fresh clone of commit ea76fc1 with an empty HOME, `.ci/run` exited 0 in
-38 min 36 s on 8 cores (229 CPU minutes), with SIGNOFF PASS for the core and
-SIGNOFF OPEN for the section (the failing rows are exactly those on the
-pending list), against the 20 minutes aimed at. The dac bench now takes
-seconds; the trim bench's 30 seeds on the extraction take about 87 CPU
-minutes (1743 s on 3 cores in doc/plots.py's own run), and the
-input-resistance rows run at three supplies.
+On a fresh clone of commit a006f68 with an empty HOME, `.ci/run` ran for
+67 min (338 CPU minutes) beside a datasheet run on two cores, against the
+25 minutes aimed at, and exited 2: the window rows gave no value and the
+planted compensation fault could not be extracted, both mended since (Design
+failures, window bench on the macro and the compensation fault). Every other
+row and every drawn block's configuration came out as in the tables above.
+The section's run is the long part: on the flat extraction of two macros, one
+under test and one as load, the trim bench's 30 seeds take about 2.6 CPU
+hours and the window bench about 23 minutes a corner, from the spans of their
+run folders in that run.

@@ -38,50 +38,54 @@ Logic levels are 0 and vdd. The code is held static in operation.
 
 Each cell gives tt / ss / ff: tt is typical process at 1.8 V and 27 C, ss is
 slow process at 1.71 V and -40 C with high R and C, and ff is fast process at
-1.89 V and 85 C with low R and C. The core (input stage, output stage, CMFB,
-Cc and Rc) is simulated from its drawn layout's C-only extraction, with the
-bias block, the DAC and the all-pass R and C as schematics. Every figure marked
-extracted or model comes from `signoff run signoff/eucaph.toml` on the
-circuits and drawing of commit 6c3a033 (run S below). Rows with 30 seeds give
-the least and greatest seed, and the input resistance at 10 kHz gives the
-least and greatest over 1.71, 1.8 and 1.89 V at each corner.
+1.89 V and 85 C with low R and C. Every figure comes from a C-only extraction
+of the drawn layout, in run M (`signoff run signoff/eucaph.toml` inside
+`.ci/run` on commit a006f68) unless another run is named. The source column
+names what was simulated: the macro (the whole drawn section into a second
+drawn section), the core alone, the DAC with its bias block, or the blocks
+(core, DAC and bias block with the kit's R and C and the macro's added wiring
+as lumped capacitors, for the benches that open a loop inside the section).
+Rows with 30 seeds give the least and greatest seed, and the input resistance
+at 10 kHz gives the least and greatest over 1.71, 1.8 and 1.89 V at each
+corner.
 
 | parameter | conditions | tt / ss / ff | unit | source |
 |---|---|---|---|---|
-| f0 = 1/(2 pi R C) | kit R and C at the corner | 159.2 / 130.3 / 201.2 | kHz | extracted (ac) |
-| -90 degree frequency, error from f0 | into a second section | -1.46 / -1.13 / -1.90 | % | extracted (ac) |
-| magnitude deviation | 1 kHz to 1 MHz | 0.163 / 0.164 / 0.173 | dB | extracted (ac) |
-| sine and square wave error | 10 uA pk-pk, 159 kHz sine, 1 MHz square | 1.00 / 1.02 / 1.05 | % of pk-pk | extracted (tran) |
-| open-loop current gain | I(outn)/(I(p) - I(n)) at 10 Hz | 77.5 / 75.2 / 76.1 | dB | extracted (openloop) |
-| gain-bandwidth product | | 16.5 / 17.9 / 15.5 | MHz | extracted (openloop) |
-| phase margin | unity current feedback, as in the section | 64.3 / 68.5 / 60.5 | deg | extracted (loop) |
-| gain margin | | 6.8 / 6.2 / 7.0 | dB | extracted (loop) |
-| CMFB phase margin | | 89.2 / 90.1 / 89.1 | deg | extracted (cmfb) |
-| input resistance at p | 10 kHz, 1.71 to 1.89 V | 52.2 to 55.2 / 42.1 to 45.2 / 72.3 to 75.9 | Ohm | extracted (rin) |
-| input resistance at n | 10 kHz, 1.71 to 1.89 V | 64.1 to 67.6 / 45.9 to 52.2 / 71.6 to 77.1 | Ohm | extracted (rin) |
-| input resistance at p, 30 seeds | 10 kHz | 30.9 to 83.1 / 18.1 to 74.8 / 52.3 to 129.1 | Ohm | extracted (rin) |
-| input resistance at n, 30 seeds | 10 kHz | 11.9 to 96.0 / -181.6 to 85.7 / 27.0 to 97.3 | Ohm | extracted (rin) |
-| output resistance, smallest output | 10 Hz | 21.3 / 20.7 / 18.7 | MOhm | extracted (rout) |
-| output noise at iout | 159.15 kHz | 22.56 / 22.56 / 22.62 | pA/sqrt(Hz) | extracted (.noise in the model bench) |
-| output noise at iout | 1 kHz to 1 MHz | 21.99 / 21.85 / 22.22 | nA rms | extracted (.noise in the model bench) |
-| DC transfer error | iin -5 to +5 uA into a second section | 0.133 / 0.159 / 0.152 | % of 10 uA | extracted (window) |
-| start-up time | supply and ibias together | 0.13 / 1.17 / 0 | us | extracted (startup) |
-| supply power | input idle, ibias included | 1.28 / - / - | mW | extracted (startup) |
-| DAC LSB | codes -31 to +31 | 70.5 / 69.1 / 71.5 | nA | schematic (dac) |
+| f0 = 1/(2 pi R C) | kit R and C at the corner | 159.6 / 130.1 / 202.5 | kHz | macro (ac) |
+| -90 degree frequency, error from f0 | into a second section | -1.50 / -1.15 / -1.96 | % | macro (ac) |
+| magnitude deviation | 1 kHz to 1 MHz | 0.158 / 0.159 / 0.167 | dB | macro (ac) |
+| sine and square wave error | 10 uA pk-pk, 159 kHz sine, 1 MHz square | 1.65 / 1.93 / 1.48 | % of pk-pk | macro (tran) |
+| open-loop current gain | I(outn)/(I(p) - I(n)) at 10 Hz | 77.9 / 75.7 / 76.4 | dB | core (openloop) |
+| gain-bandwidth product | | 16.5 / 18.1 / 15.4 | MHz | core (openloop) |
+| phase margin | unity current feedback, as in the section | 63.6 / 67.8 / 59.9 | deg | blocks (loop) |
+| gain margin | | 5.9 / 5.3 / 6.1 | dB | blocks (loop) |
+| CMFB phase margin | | 89.2 / 90.1 / 89.1 | deg | blocks (cmfb) |
+| input resistance at p | 10 kHz, 1.71 to 1.89 V | 54.2 to 57.1 / 43.8 to 47.4 / 75.8 to 79.0 | Ohm | core (rin) |
+| input resistance at n | 10 kHz, 1.71 to 1.89 V | 64.7 to 68.0 / 46.1 to 53.3 / 71.9 to 76.8 | Ohm | core (rin) |
+| input resistance at p, 30 seeds | 10 kHz | 34.2 to 95.5 / 24.7 to 85.4 / 54.8 to 172.9 | Ohm | core (rin) |
+| input resistance at n, 30 seeds | 10 kHz | 13.3 to 79.4 / 0.1 to 67.7 / -25.9 to 89.0 | Ohm | core (rin) |
+| output resistance, smallest output | 10 Hz | 21.9 / 21.1 / 19.4 | MOhm | core (rout) |
+| output noise at iout | 159.15 kHz | 22.33 / 22.32 / 22.38 | pA/sqrt(Hz) | macro (.noise in the model bench) |
+| output noise at iout | 1 kHz to 1 MHz | 21.78 / 21.63 / 21.99 | nA rms | macro (.noise in the model bench) |
+| DC transfer error | iin -5 to +5 uA into a second section | 0.130 / 0.158 / 0.145 | % of 10 uA | macro (window, on commit cfac3db) |
+| start-up time | supply and ibias together | 0.13 / 1.18 / 0 | us | macro (startup) |
+| supply power | input idle, ibias included | 1.288 / - / - | mW | macro (startup) |
+| DAC LSB, smallest step | codes -31 to +31 | 70.5 / 71.4 / 69.9 | nA | DAC and bias (dac) |
 
 The input resistance misses the specification's 10 to 100 Ohm over 30 seeds
-on five of 180 seeds (up to 129.1 Ohm at p at ff, and -181.6 Ohm at n at ss,
-which is a negative input resistance). The gain-bandwidth product misses its
-30 MHz at every corner and the gain margin the project's 10 dB. These rows
+on 15 of 180 seeds (up to 172.9 Ohm at p at ff, and down to -25.9 Ohm at n at
+ff, which is a negative input resistance). The gain-bandwidth product misses
+its 30 MHz at every corner and the gain margin the project's 10 dB. These rows
 are open, and signoff/pending gives each with its figure. The square wave
-overshoots by 24.1 / 25.3 / 31.1 % (tran, run S), against the plan's 15 %. The output noise rose
-from about 17 pA/sqrt(Hz) before the second revision (run on commit b38e24d),
-because the input cells gained a fold, a follower's feed and a larger static
-sink. The 50 kOhm resistor adds 0.81 pA/sqrt(Hz) at tt, within 0.7 % of its
-4kT/R current noise times 2 sC/(G + sC).
+overshoots by 30.9 / 30.4 / 36.0 % (tran, run M), against the plan's 15 %;
+the MIM bottom plates on p raised it from about 22 % with the blocks drawn
+and no wiring of the macro.
+The 50 kOhm resistor adds 0.81 pA/sqrt(Hz) at tt, within 0.7 % of its 4kT/R
+current noise times 2 sC/(G + sC).
 
 The plots are drawn by doc/plots.py (`make datasheet`) from its own runs of
-the ac, loop, tran and trim benches on the circuits and drawing of run S.
+the ac, loop, tran and trim benches on the circuits and drawing of run M
+(commit a006f68, with doc/plots.py of commit 7d4c767).
 
 ![All-pass magnitude and phase at the three corners](datasheet_allpass.png)
 
@@ -93,17 +97,18 @@ the ac, loop, tran and trim benches on the circuits and drawing of run S.
 
 The trim bench runs the production procedure below on 30 mismatch seeds at tt,
 with ngspice as the tester, and keeps one ngspice session a seed so that every
-code sees the same mismatch draw. In run S:
+code sees the same mismatch draw. In run M, on the macro's extraction:
 
 | figure | 30 seeds at tt | limit |
 |---|---|---|
-| offset at iout before trim (code 0) | -2098 to 1544 nA | printed |
-| offset at iout after trim | 0.70 to 33.5 nA | at most 40 nA |
-| trim range, the smaller side of codes -31 and +31 | 2053 to 2268 nA | at least 1200 nA |
-| drift after trim, 27 C to -40 C and 85 C | up to 300 nA, 25 of 30 seeds over 40 | 40 nA (stretch, missed) |
+| offset at iout before trim (code 0) | -1580 to 1620 nA | printed |
+| offset at iout after trim | 0.50 to 36.8 nA | at most 40 nA |
+| trim range, the smaller side of codes -31 and +31 | 2044 to 2267 nA | at least 1200 nA |
+| drift after trim, 27 C to -40 C and 85 C | up to 287 nA, 23 of 30 seeds over 40 | 40 nA (stretch, missed) |
 
-The raw offset's sample sigma is 0.89 uA over these seeds, so the LSB is
-70 nA and the range covers the largest seed (-2098 nA). The offset budget bench
+The raw offset's sample sigma is 0.70 uA over these seeds (0.89 uA with the
+draws of the drawn core alone, up to -2098 nA, on commit 6c3a033), so the LSB
+is 70 nA and the range covers the largest seed. The offset budget bench
 (`make offset-budget`, on the schematic of commit 4f43f62 at tt) puts 0.36 uA
 on each input cell, 0.32 uA on the conveying mirrors and 0.32 uA on each of
 the outn half and the outc copy. The trimmed offset holds, but the offset
@@ -156,17 +161,17 @@ node X's capacitance, the output admittance of outc, the source and the next
 section as load, with the corner's own R and C. The model bench
 (benches/model.py) takes each of these from its own block simulations at the
 corner, simulates the section's transistor AC beside them and prints the
-agreement. In run S:
+agreement. In run M, on the macro's extraction:
 
 | figure | tt / ss / ff | source |
 |---|---|---|
-| -90 degree frequency, model | 156.96 / 128.88 / 197.58 kHz | model |
-| -90 degree frequency, transistors | 156.89 / 128.80 / 197.42 kHz | extracted |
-| agreement | 0.042 / 0.061 / 0.079 % (limit 1 %) | model |
-| magnitude deviation, 1 kHz to 1 MHz | 0.146 / 0.136 / 0.158 dB | model |
-| -90 degree frequency over the kit's R and C corners | 123.8 to 206.3 / 128.9 to 214.8 / 118.6 to 197.6 kHz | model |
-| node X capacitance beside C (source excluded) | 58.2 / 59.9 / 56.6 fF | model, from the kit's R and C and the section's wire load |
-| trimmed offset bound, half the largest DAC step | 35.3 / 34.6 / 35.8 nA | model, from the DAC's block run |
+| -90 degree frequency, model | 157.40 / 128.77 / 198.86 kHz | model |
+| -90 degree frequency, transistors | 157.24 / 128.62 / 198.57 kHz | macro |
+| agreement | 0.099 / 0.113 / 0.147 % (limit 1 %) | model |
+| magnitude deviation, 1 kHz to 1 MHz | 0.142 / 0.131 / 0.154 dB | model |
+| -90 degree frequency over the kit's R and C corners | 123.7 to 207.7 / 128.8 to 216.2 / 118.5 to 198.9 kHz | model |
+| node X capacitance beside C (source excluded) | 47.5 / 49.1 / 45.8 fF | model, from the kit's R and C and every capacitor that the macro's extraction puts on iin |
+| trimmed offset bound, half the largest DAC step | 35.3 / 35.8 / 35.0 nA | model, from the DAC's block run |
 
 The spread over R and C is the model's answer with the corner's own core and
 the kit's resistor and capacitor at typical and at each of their four
@@ -175,6 +180,31 @@ product (about f0/GBW) and from node X's capacitance.
 
 ## Layout
 
-![The drawn core, 582.8 um by 242.5 um](layout.png)
+![The drawn macro, 586.4 um by 388.0 um](layout_macro.png)
 
-The core's layout is described in the layout notes (doc/layout.rst).
+Every block of the section is drawn, and the macro eucaph places them with
+the all-pass R and C and the op termination. Its abstract (LEF, written by
+Magic from the layout) gives the pins below; the layout notes
+(doc/layout.rst) give the floor plan, the matching and the extracted
+capacitance at the sensitive nodes.
+
+| cell | width x height | area |
+|---|---|---|
+| eucaph (macro) | 586.4 x 388.0 um | 0.228 mm2 |
+| eucaph_core | 582.8 x 242.5 um | 0.141 mm2 |
+| eucaph_trimdac | 219.5 x 102.7 um | 0.023 mm2 |
+| eucaph_bias | 73.4 x 28.9 um | 0.002 mm2 |
+
+| pin | metal | place on the macro (um, from its lower left corner) |
+|---|---|---|
+| iin | metal4 | right edge, y 119.2 to 119.8 |
+| iout | metal4 | right edge, y 232.8 to 233.4 |
+| ibias | metal4 | left edge, y 127.5 to 128.0 |
+| trim5 to trim0 | metal3 | bottom edge, 0.5 um wide at x 401.3, 402.3, 403.3, 404.3, 405.3 and 406.3 |
+| vdd | metal4 | right edge, y 132.5 to 136.5 |
+| vss | metal4 | right edge, y 137.0 to 141.0 |
+
+The abstract obstructs metal1 to metal4 over their drawn extent only and
+leaves metal5 open. Routing over the macro on metal4 or metal5 must be kept
+off the capacitor array (it couples onto iin and p) and off the core's
+trunks at the right of the core (the gain nodes lie above 20 MOhm).

@@ -81,8 +81,8 @@ of -2, cut back to 2 um), and a metal4 bus 0.3 um wide in the middle of the
 4.5 um gap above each row joins the contacts, with a spine on the left of the
 array. At 159 kHz the top plate's own resistance from one corner is
 negligible. The core's Cc still has its full top contact, so its extraction
-carries the same false coupling (about 127 fF from gp_rc and gn_rc to vss),
-which makes the core's figures slightly pessimistic.
+carries the same false coupling, about 127 fF from gp_rc and from gn_rc to
+vss that the drawing does not have.
 
 Supplies and taps
 ~~~~~~~~~~~~~~~~~

@@ -114,17 +114,18 @@ and of the macro caught, and each block's own row at the three corners:
 | eucaph_trimdac | trimdac_monotonic (DAC alone, smallest step, nA) | > 0 | 69.8 / 69.7 / 69.8 |
 | eucaph_macro | macro_f90 (ac on the macro, %) | -2 to 2 | -1.50 / -1.15 / -1.96 |
 
-Compared with the drawn core alone (commit 6c3a033), the macro's wiring
-moves three things. The -90 degree frequency at ff went from -1.90 to
--1.96 %, mostly from the 39 fF that the macro adds at node X; the MIM plates'
-top contacts are cut back to one corner because Magic's extraction otherwise
-books 0.88 pF between iin and p (Design failures, false coupling over the
-capacitor's top plates). The MIM bottom plates put 187 fF on p, which lowers
-the gain margin by about 0.8 dB and raises the square wave's overshoot to
-30.9 / 30.4 / 36.0 % (tran, run M) against the second revision's 15 % target.
-The rin mismatch rows draw other seeds' values than before, because the
-extraction numbers its devices anew after every change of the drawing; their
-spread is the same, and they stay pending.
+Against the drawn core alone (commit 6c3a033), the -90 degree frequency at ff
+went from -1.90 to -1.96 %; a sweep of the macro's extraction at ff puts
+about 0.0035 % on each fF at node X, where the macro adds 39 fF. The MIM
+plates' top contacts are cut back to one corner, because Magic's extraction
+otherwise books 0.88 pF between iin and p (Design failures, false coupling
+over the capacitor's top plates). The MIM bottom plates put 187 fF on p,
+which lowers the gain margin by about 0.8 dB and raises the square wave's
+overshoot to 30.9 / 30.4 / 36.0 % (tran, run M) against the second
+revision's 15 % target. The rin mismatch rows now draw other values for each
+seed, because the extraction numbers its devices anew after every change of
+the drawing: 15 of 180 seeds fall outside 10 to 100 Ohm, against 5 on
+commit 6c3a033, and both rows stay pending.
 
 The openloop bench also prints the common-mode gain, I(outn) for equal
 currents into both inputs; on the core's extraction of the second revision

@@ -253,13 +253,19 @@ test` prints first. `make test` runs the drawn blocks' own configurations
 eucaph_macro.toml: DRC, LVS, the abstract, each one's row and the planted
 layout faults) before signoff/eucaph.toml.
 
-On a fresh clone of commit a006f68 with an empty HOME, `.ci/run` ran for
-67 min (338 CPU minutes) beside a datasheet run on two cores, against the
-25 minutes aimed at, and exited 2: the window rows gave no value and the
-planted compensation fault could not be extracted, both mended since (Design
-failures, window bench on the macro and the compensation fault). Every other
-row and every drawn block's configuration came out as in the tables above.
-The section's run is the long part: on the flat extraction of two macros, one
-under test and one as load, the trim bench's 30 seeds take about 2.6 CPU
-hours and the window bench about 23 minutes a corner, from the spans of their
-run folders in that run.
+On a fresh clone of commit df0168e with an empty HOME, `.ci/run` ran for
+51 min (294 CPU minutes on 8 cores) against the 25 minutes aimed at, and
+exited 0. The four drawn blocks' configurations ended SIGNOFF PASS; the
+section's run ended SIGNOFF OPEN, failing exactly the pending rows gbw,
+rin_p_mismatch, rin_n_mismatch and gain_margin, with both planted faults
+caught; the pytest suite passed 355 tests. In that run the least and the
+greatest figure of every row, in the section's run and in the four blocks'
+configurations, the two window rows included, equal the smallest and the
+largest cell of that row in the tables above, to their printed digits. The section's spec check is the long
+part (46 of the 51 minutes): on the flat extraction of two macros, one under
+test and one as load, the trim bench's run folder spans 19 minutes and the
+window bench's 17, from the times of their files. An earlier run on commit
+a006f68 took 67 minutes beside a datasheet run and exited 2, because the
+window rows gave no value and the planted compensation fault could not be
+extracted, both mended since (Design failures, window bench on the macro and
+the compensation fault).

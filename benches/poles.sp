@@ -21,16 +21,8 @@ xc8 iin p sky130_fd_pr__cap_mim_m3_1 w=33.14 l=33.14
 xc9 iin p sky130_fd_pr__cap_mim_m3_1 w=33.14 l=33.14
 xmt op vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=8 mult=8
 xmd op op 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* the drawn section's wiring at p, n, iin and op: what the macro's c-only
-* extraction holds beyond the core's, the dac's and the bias block's own
-* (doc/layout.rst); on p it is mostly the mim bottom plates over the substrate
-cwp p 0 212f
-cwpn p n 18.7f
-cwn n 0 13f
-cwiin iin 0 25.5f
-cwiinp iin p 13.7f
-cwop op 0 48.8f
-cwnop n op 4.7f
+* the drawn section's wiring at p, n, iin and op (benches/section_wiring.inc)
+.include benches/section_wiring.inc
 vbreak on ox 0
 lbreak ox p 1e6
 cbreak ox 0 1

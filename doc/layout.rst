@@ -205,8 +205,9 @@ core_gain) simulate the core's extraction, and dac simulates the DAC's and the
 bias block's. The loop, cmfb and poles benches open a loop inside the section,
 so they build it from the blocks' extractions with the kit's R and C, and add
 the wiring that the macro's extraction puts on p, n, iin and op beyond the
-blocks' own (the last column above) as lumped capacitors, typed into the
-benches from the extraction of commit a006f68. An extraction renumbers its
+blocks' own (the last column above) as lumped capacitors, typed from the
+extraction of commit a006f68 into benches/section_wiring.inc, which the three
+benches include. An extraction renumbers its
 devices, so the headroom bench knows the DAC's code drivers and switches by
 their drawn sizes (0.42/0.15, 0.84/0.15 and 0.84/0.35), which no other device
 of the section has, and the noise bench finds R as the one res_high_po from

@@ -254,7 +254,7 @@ eucaph_macro.toml: DRC, LVS, the abstract, each one's row and the planted
 layout faults) before signoff/eucaph.toml.
 
 On a fresh clone of commit df0168e with an empty HOME, `.ci/run` ran for
-51 min (294 CPU minutes on 8 cores) against the 25 minutes aimed at, and
+51 min (294 CPU minutes on 8 cores) against the 30 minutes that the specification aims at, and
 exited 0. The four drawn blocks' configurations ended SIGNOFF PASS; the
 section's run ended SIGNOFF OPEN, failing exactly the pending rows gbw,
 rin_p_mismatch, rin_n_mismatch and gain_margin, with both planted faults

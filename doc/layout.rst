@@ -185,10 +185,12 @@ bottom plates over the substrate (187 fF to vss), which the plan accepted by put
 low-impedance input. The core's loop lines keep exactly their values from the
 core's own extraction, because the macro draws nothing over them.
 
-A sweep of the extraction at ff (a copy of the netlist with capacitors taken
-out by hand, not a sign-off run) showed that the -90 degree frequency moves
-with the capacitance on iin, about 0.0035 % for each fF, and on op, and hardly
-with that on p and n. The capacitance on p does move the loop: the square
+A sweep at ff on the ac bench's deck and the macro's extraction from the CI
+run on commit 5104f79 (the deck copied and run by ngspice with one capacitor
+to vss added, not a sign-off run; the copy reads -1.958 %, as the sign-off
+run did) moved the -90 degree frequency's error to -2.012 and -2.066 % with
+20 and 40 fF more on iin, about -0.0027 % for each fF, and by no more than
+0.0002 % with 40 fF more on op, p or n. The capacitance on p does move the loop: the square
 wave's overshoot in the tran bench grew from 21.9 % with the blocks extracted
 and no macro wiring to 31.6 % on the macro at tt (runs of the tran bench on a
 clone of commit bce389a with the first cut of the macro; the same blocks with

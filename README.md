@@ -115,8 +115,10 @@ and of the macro caught, and each block's own row at the three corners:
 | eucaph_macro | macro_f90 (ac on the macro, %) | -2 to 2 | -1.50 / -1.15 / -1.96 |
 
 Against the drawn core alone (commit 6c3a033), the -90 degree frequency at ff
-went from -1.90 to -1.96 %; a sweep of the macro's extraction at ff puts
-about 0.0035 % on each fF at node X, where the macro adds 39 fF. The MIM
+went from -1.90 to -1.96 %; capacitance added at node X in a copy of the ac
+bench's ff deck from the CI run on commit 5104f79 moves it by about -0.0027 %
+for each fF (Layout, capacitance at the sensitive nodes), where the
+macro adds 39 fF. The MIM
 plates' top contacts are cut back to one corner, because Magic's extraction
 otherwise books 0.88 pF between iin and p (Design failures, false coupling
 over the capacitor's top plates). The MIM bottom plates put 187 fF on p,

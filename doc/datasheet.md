@@ -78,8 +78,8 @@ ff, which is a negative input resistance). The gain-bandwidth product misses
 its 30 MHz at every corner and the gain margin the project's 10 dB. These rows
 are open, and signoff/pending gives each with its figure. The square wave
 overshoots by 30.9 / 30.4 / 36.0 % (tran, run M), against the plan's 15 %;
-the MIM bottom plates on p raised it from about 22 % with the blocks drawn
-and no wiring of the macro.
+the MIM bottom plates on p raised it from 21.9 % at tt with the blocks drawn
+and no wiring of the macro (tran bench on a clone of commit bce389a).
 The 50 kOhm resistor adds 0.81 pA/sqrt(Hz) at tt, within 0.7 % of its 4kT/R
 current noise times 2 sC/(G + sC).
 

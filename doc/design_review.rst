@@ -435,8 +435,9 @@ pending list of the sign-off configuration.
        obstruction in the abstract.
      - minor
      - Not mended; the lef check of the sign-off tool, which requires all
-       metal under a pin or an obstruction, passes on this abstract.
-     - eucaph_macro (lef)
+       metal under a pin or an obstruction, passes on this abstract, so it
+       is listed as a tool item with what was seen.
+     - signoff/pending (macro_abstract_pin_cover)
    * - M7
      - The macro's script failed to save the cut-back capacitor cell under a
        name that was taken, and waited on a prompt.

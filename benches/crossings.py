@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 """Run the shortest benches once at the crossings of the specification's ranges,
-outside CI: slow and cold at high supply, fast and hot at low supply, and each
-process corner with the other passive corner. Prints a markdown table."""
+outside CI: slow and cold at high supply, fast and hot at low supply, slow and
+hot at both supplies, and each process corner with the other passive corner.
+Prints a markdown table."""
 import argparse
 import re
 import subprocess
@@ -19,6 +20,8 @@ CORNERS = [
     dict(name="ff_1v71_85C", process="ff", vdd=1.71, temp=85, res="low", cap="low"),
     dict(name="ss_1v71_m40C_rclow", process="ss", vdd=1.71, temp=-40, res="low", cap="low"),
     dict(name="ff_1v89_85C_rchigh", process="ff", vdd=1.89, temp=85, res="high", cap="high"),
+    dict(name="ss_1v71_85C", process="ss", vdd=1.71, temp=85, res="high", cap="high"),
+    dict(name="ss_1v89_85C", process="ss", vdd=1.89, temp=85, res="high", cap="high"),
 ]
 BENCHES = ["rin", "openloop", "loop", "cmfb", "headroom", "window", "dac", "startup", "ac", "tran"]
 FIGURES = {

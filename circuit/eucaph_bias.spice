@@ -18,8 +18,10 @@ xmp1 vcn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=
 xmn2 vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=1 l=7 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * weak diode puts vcn one overdrive above a cascode gate
 xmn3 vcp vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xmp2 vcp vcp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=4 mult=4
-* one pfet_01v8 drop below vdd leaves about 0.35 V under an lvt cascode
+xmp2 vcp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* lvt like the cmfb cascodes on vcp, so its threshold follows theirs over
+* process; narrow and long, so its overdrive leaves the static sources under
+* them about 0.15 v out of triode when cold and 0.2 v when hot
 
 * dac reference, 32 lsb of 70 na, so that the range covers the raw offset of
 * every seed; the diode's 5 um finger and a long channel rather than a narrow

@@ -41,5 +41,6 @@ xmhp gp vcp hp vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=3 ad=6.96 as=6.96 pd=48.58
 xmsn hn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=4 ad=2.03 as=2.03 pd=14.58 ps=14.58 m=4 mult=4
 xmhn gn vcp hn vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=3 ad=6.96 as=6.96 pd=48.58 ps=48.58 m=2 mult=2
 * static 14 uA, the correction's 5 uA plus the conveying mirrors' static share;
-* two lvt fingers keep the static source 60 mV out of triode at ss -40 C
+* two wide lvt fingers near weak inversion, on the lvt diode of vcp, so the static
+* source stays about 0.15 V out of triode from -40 to 85 C at 1.71 V
 .ends eucaph_cmfb

@@ -539,3 +539,32 @@ wiring (tran bench on a clone of commit bce389a). The bottom plates belong on
 the low-impedance input by the plan, and cap_mim_m3_1 is the specification's
 capacitor, so this is not mended; gain_margin stays pending with these
 figures.
+
+Open-loop gain with slow transistors hot
+----------------------------------------
+
+The gain row was met at the three corners, where slow transistors are only
+cold. Run at both ends of the supply and temperature ranges at each corner
+(the row gain_ranges, openloop on the extracted core of commit b564d9d), it
+gave 70.45 dB at ss with 1.71 V and 85 C, 72.28 dB at ss with 1.89 V and
+85 C and 74.12 dB at tt with 1.71 V and 85 C, against 75 dB. There the CMFB's
+static sources into the gain nodes (xmsp and xmsn, 28/4 on vbp) sat 4 mV out
+of triode against 74 mV at ss -40 C, and their cascoded branch fell from 49
+to 23 MOhm, below the conveying branches' 52 and 63 MOhm, so each gain node
+fell from 18 to 12 MOhm (schematic). vcp came from a pfet_01v8 diode of 40/1
+at a seventh of the current density of the lvt cascodes that it biases, and
+the room under those cascodes, the diode's drop less the cascode's, shrank by
+about 75 mV from -40 to 85 C at every process corner.
+
+Fix: vcp comes from an lvt diode of 1/2.5, the cascodes' own type, so its
+threshold follows theirs over process and its overdrive grows when hot. At
+1.71 V the static source keeps 145 to 200 mV and the cascode 130 to 240 mV at
+the twelve points of the row on the schematic. On the schematic, pfet_01v8
+diodes of 10/4, 10/2, 10/1.5, 10/1 and two 10/1 fingers and lvt diodes of
+1/2 to 1/4 were also tried: 10/4 and lvt 1/4 left the cascode in triode at
+1.71 V (72.3 and 71.5 dB), two 10/1 fingers left the source 43 mV at ss 85 C
+(73.4 dB), and the others gave a worst gain of 75.2 to 75.9 dB. With 1/2.5 the
+extracted core gives 75.93 dB at ss with 1.71 V and 85 C and 75.94 dB at ff
+with 1.71 V and 85 C, the least of the twelve points (openloop, ``signoff
+sim`` at every corner). What is left at 85 C is the conveying branches, whose
+short cascodes hold about 40 to 65 MOhm.

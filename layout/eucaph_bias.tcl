@@ -25,7 +25,7 @@ set devices [table {
     {xmp0   pfet  10   4    1   p     {2 4}        {vbp vbp vdd vdd}}
     {xmp1   pfet  10   4    1   p     {3}          {vcn vbp vdd vdd}}
     {dp     pfet  10   4    1   p     {1 5}        {vdd vdd vdd vdd}}
-    {xmp2   pfet  10   1    4   p     {6}          {vcp vcp vdd vdd}}
+    {xmp2   plvt  1    2.5  1   p     {6}          {vcp vcp vdd vdd}}
 }]
 
 set rows {n p}
@@ -38,6 +38,7 @@ set out build/layout
 set models {
     nfet sky130_fd_pr__nfet_01v8
     pfet sky130_fd_pr__pfet_01v8
+    plvt sky130_fd_pr__pfet_01v8_lvt
 }
 
 # rules of this script, in um

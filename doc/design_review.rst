@@ -468,3 +468,9 @@ pending list of the sign-off configuration.
      - minor
      - Not mended.
      - none
+   * - G1
+     - Slow transistors at 85 C and 1.71 V: the CMFB's static sources 4 mV
+       from triode, gain 70.45 dB.
+     - serious
+     - vcp from an lvt diode of 1/2.5, which tracks the cascodes.
+     - openloop (gain_ranges)

@@ -565,6 +565,20 @@ diodes of 10/4, 10/2, 10/1.5, 10/1 and two 10/1 fingers and lvt diodes of
 1.71 V (72.3 and 71.5 dB), two 10/1 fingers left the source 43 mV at ss 85 C
 (73.4 dB), and the others gave a worst gain of 75.2 to 75.9 dB. With 1/2.5 the
 extracted core gives 75.93 dB at ss with 1.71 V and 85 C and 75.94 dB at ff
-with 1.71 V and 85 C, the least of the twelve points (openloop, ``signoff
-sim`` at every corner). What is left at 85 C is the conveying branches, whose
-short cascodes hold about 40 to 65 MOhm.
+with 1.71 V and 85 C, the least of the twelve points (row gain_ranges in
+the sign-off run inside ``.ci/run`` on commit d2d30fb). What is left at
+85 C is the conveying branches, whose short cascodes hold about 40 to
+65 MOhm.
+
+The redrawn bias block renumbers the devices of every extraction that holds
+it, so the rin bench's seeds draw other values with the input cells
+unchanged: in that run 4 of 180 seeds fall outside 10 to 100 Ohm, all at p,
+against 15 of 180 before, and rin_n_mismatch is met on this draw.
+
+The new crossings at ss 85 C found the outp half's pfet cascodes in triode at
+1.71 V (headroom -13.4 mV, output window -49.3 mV, ``make crossings`` on
+commit 23620fb), because op rises to 1.39 V on its termination diode. The
+openloop bench on the schematic of commit b564d9d, before the new diode, put
+the same cascode 68 mV into triode there, and the change leaves the output
+stage and op's termination as they were. Not mended; listed in the pending
+list (Crossings).

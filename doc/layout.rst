@@ -223,8 +223,8 @@ the kit's KLayout deck and in Magic, an LVS match against the section's seven
 schematics, the abstract (lef), the -90 degree frequency of the drawn section
 into a second one at the three corners (row macro_f90, within 2 %), and a
 planted swap of the trim1 and trim0 pins (tests/faults/macro_swapped_pins.patch)
-that LVS must refuse. In run M (``.ci/run`` on commit a006f68) it ended
-SIGNOFF PASS with the -90 degree frequency at -1.50, -1.15 and -1.96 % at tt,
+that LVS must refuse. In run M (``.ci/run`` on commit d2d30fb) it ended
+SIGNOFF PASS with the -90 degree frequency at -1.49, -1.13 and -1.95 % at tt,
 ss and ff on the macro's extraction.
 
 Core
@@ -352,8 +352,8 @@ extraction at the three corners, and a planted wrong connection
 signoff/eucaph.toml the core carries the same layout, so every bench that
 holds the core alone simulates its extraction.
 
-In run M (``.ci/run`` on commit a006f68) this configuration ended SIGNOFF
-PASS, with the core gain at 77.9, 75.7 and 76.4 dB at tt, ss and ff on the
+In run M (``.ci/run`` on commit d2d30fb) this configuration ended SIGNOFF
+PASS, with the core gain at 79.2, 76.6 and 77.1 dB at tt, ss and ff on the
 extraction.
 
 Bias block
@@ -381,7 +381,7 @@ vcp with replicas of the core's tightest cascode pairs at their currents (the
 fold diode under xmqp on vcn, the CMFB's static source under its lvt cascode
 on vcp) and iref with the DAC's 32-unit reference diode, and prints the
 smallest Vds - Vdsat of the replicas. In run M it ended SIGNOFF PASS with
-the margin at 87.1, 74.1 and 108.5 mV at tt, ss and ff.
+the margin at 128.1, 72.6 and 133.4 mV at tt, ss and ff.
 
 Trim DAC
 --------

@@ -40,52 +40,60 @@ Each cell gives tt / ss / ff: tt is typical process at 1.8 V and 27 C, ss is
 slow process at 1.71 V and -40 C with high R and C, and ff is fast process at
 1.89 V and 85 C with low R and C. Every figure comes from a C-only extraction
 of the drawn layout, in run M (`signoff run signoff/eucaph.toml` inside
-`.ci/run` on commit a006f68) unless another run is named. The source column
+`.ci/run` on commit d2d30fb) unless another run is named. The source column
 names what was simulated: the macro (the whole drawn section into a second
 drawn section), the core alone, the DAC with its bias block, or the blocks
 (core, DAC and bias block with the kit's R and C and the macro's added wiring
 as lumped capacitors, for the benches that open a loop inside the section).
 Rows with 30 seeds give the least and greatest seed, and the input resistance
 at 10 kHz gives the least and greatest over 1.71, 1.8 and 1.89 V at each
-corner.
+corner. The open-loop gain is also given at the ends of the supply and
+temperature ranges, where each cell gives the least and greatest of the four
+points at that process corner.
 
 | parameter | conditions | tt / ss / ff | unit | source |
 |---|---|---|---|---|
 | f0 = 1/(2 pi R C) | kit R and C at the corner | 159.6 / 130.1 / 202.5 | kHz | macro (ac) |
-| -90 degree frequency, error from f0 | into a second section | -1.50 / -1.15 / -1.96 | % | macro (ac) |
-| magnitude deviation | 1 kHz to 1 MHz | 0.158 / 0.159 / 0.167 | dB | macro (ac) |
-| sine and square wave error | 10 uA pk-pk, 159 kHz sine, 1 MHz square | 1.65 / 1.93 / 1.48 | % of pk-pk | macro (tran) |
-| open-loop current gain | I(outn)/(I(p) - I(n)) at 10 Hz | 77.9 / 75.7 / 76.4 | dB | core (openloop) |
-| gain-bandwidth product | | 16.5 / 18.1 / 15.4 | MHz | core (openloop) |
-| phase margin | unity current feedback, as in the section | 63.6 / 67.8 / 59.9 | deg | blocks (loop) |
+| -90 degree frequency, error from f0 | into a second section | -1.49 / -1.13 / -1.95 | % | macro (ac) |
+| magnitude deviation | 1 kHz to 1 MHz | 0.154 / 0.153 / 0.165 | dB | macro (ac) |
+| sine and square wave error | 10 uA pk-pk, 159 kHz sine, 1 MHz square | 1.60 / 1.80 / 1.52 | % of pk-pk | macro (tran) |
+| open-loop current gain | I(outn)/(I(p) - I(n)) at 10 Hz | 79.2 / 76.6 / 77.1 | dB | core (openloop) |
+| open-loop current gain, ends of the ranges | 1.71 and 1.89 V, -40 and 85 C | 76.2 to 80.9 / 75.9 to 81.3 / 75.9 to 80.5 | dB | core (openloop) |
+| gain-bandwidth product | | 16.4 / 18.0 / 15.4 | MHz | core (openloop) |
+| phase margin | unity current feedback, as in the section | 63.7 / 67.9 / 59.9 | deg | blocks (loop) |
 | gain margin | | 5.9 / 5.3 / 6.1 | dB | blocks (loop) |
-| CMFB phase margin | | 89.2 / 90.1 / 89.1 | deg | blocks (cmfb) |
-| input resistance at p | 10 kHz, 1.71 to 1.89 V | 54.2 to 57.1 / 43.8 to 47.4 / 75.8 to 79.0 | Ohm | core (rin) |
-| input resistance at n | 10 kHz, 1.71 to 1.89 V | 64.7 to 68.0 / 46.1 to 53.3 / 71.9 to 76.8 | Ohm | core (rin) |
-| input resistance at p, 30 seeds | 10 kHz | 34.2 to 95.5 / 24.7 to 85.4 / 54.8 to 172.9 | Ohm | core (rin) |
-| input resistance at n, 30 seeds | 10 kHz | 13.3 to 79.4 / 0.1 to 67.7 / -25.9 to 89.0 | Ohm | core (rin) |
+| CMFB phase margin | | 89.1 / 89.9 / 89.0 | deg | blocks (cmfb) |
+| input resistance at p | 10 kHz, 1.71 to 1.89 V | 52.4 to 55.1 / 41.5 to 45.3 / 72.8 to 75.6 | Ohm | core (rin) |
+| input resistance at n | 10 kHz, 1.71 to 1.89 V | 66.5 to 69.5 / 48.0 to 55.1 / 75.1 to 79.5 | Ohm | core (rin) |
+| input resistance at p, 30 seeds | 10 kHz | 27.8 to 107.9 / 17.7 to 99.5 / 47.3 to 177.6 | Ohm | core (rin) |
+| input resistance at n, 30 seeds | 10 kHz | 36.8 to 90.9 / 23.1 to 77.8 / 28.5 to 97.3 | Ohm | core (rin) |
 | output resistance, smallest output | 10 Hz | 21.9 / 21.1 / 19.4 | MOhm | core (rout) |
-| output noise at iout | 159.15 kHz | 22.33 / 22.32 / 22.38 | pA/sqrt(Hz) | macro (.noise in the model bench) |
-| output noise at iout | 1 kHz to 1 MHz | 21.78 / 21.63 / 21.99 | nA rms | macro (.noise in the model bench) |
-| DC transfer error | iin -5 to +5 uA into a second section | 0.130 / 0.158 / 0.145 | % of 10 uA | macro (window, on commit cfac3db) |
-| start-up time | supply and ibias together | 0.13 / 1.18 / 0 | us | macro (startup) |
+| output noise at iout | 159.15 kHz | 22.33 / 22.33 / 22.39 | pA/sqrt(Hz) | macro (.noise in the model bench) |
+| output noise at iout | 1 kHz to 1 MHz | 21.78 / 21.63 / 22.00 | nA rms | macro (.noise in the model bench) |
+| DC transfer error | iin -5 to +5 uA into a second section | 0.130 / 0.158 / 0.145 | % of 10 uA | macro (window) |
+| start-up time | supply and ibias together | 0.13 / 1.17 / 0 | us | macro (startup) |
 | supply power | input idle, ibias included | 1.288 / - / - | mW | macro (startup) |
 | DAC LSB, smallest step | codes -31 to +31 | 70.5 / 71.4 / 69.9 | nA | DAC and bias (dac) |
 
-The input resistance misses the specification's 10 to 100 Ohm over 30 seeds
-on 15 of 180 seeds (up to 172.9 Ohm at p at ff, and down to -25.9 Ohm at n at
-ff, which is a negative input resistance). The gain-bandwidth product misses
+The input resistance at p misses the specification's 10 to 100 Ohm over
+30 seeds on 4 of 90 seeds (107.9 Ohm at tt and up to 177.6 Ohm at ff). At n
+every seed of this draw lies within it (23.1 to 97.3 Ohm), but the spread
+at n is that of p, so other draws can leave it. The gain-bandwidth product misses
 its 30 MHz at every corner and the gain margin the project's 10 dB. These rows
 are open, and signoff/pending gives each with its figure. The square wave
-overshoots by 30.9 / 30.4 / 36.0 % (tran, run M), against the plan's 15 %;
+overshoots by 31.0 / 30.0 / 36.0 % (tran, run M), against the plan's 15 %;
 the MIM bottom plates on p raised it from 21.9 % at tt with the blocks drawn
 and no wiring of the macro (tran bench on a clone of commit bce389a).
+At the crossings of the ranges (doc/crossings.rst), the outp half's pfet
+cascodes leave saturation at slow process, 85 C and 1.71 V, and the outn and
+outc cascodes near the top of the window at fast process, 85 C and 1.89 V
+with high R and C, by up to 49 mV; the transfer, all-pass and gain figures
+hold at both.
 The 50 kOhm resistor adds 0.81 pA/sqrt(Hz) at tt, within 0.7 % of its 4kT/R
 current noise times 2 sC/(G + sC).
 
 The plots are drawn by doc/plots.py (`make datasheet`) from its own runs of
-the ac, loop, tran and trim benches on the circuits and drawing of run M
-(commit a006f68, with doc/plots.py of commit 7d4c767).
+the ac, loop, tran and trim benches on the circuits and drawing of run M.
 
 ![All-pass magnitude and phase at the three corners](datasheet_allpass.png)
 
@@ -101,10 +109,10 @@ code sees the same mismatch draw. In run M, on the macro's extraction:
 
 | figure | 30 seeds at tt | limit |
 |---|---|---|
-| offset at iout before trim (code 0) | -1580 to 1620 nA | printed |
-| offset at iout after trim | 0.50 to 36.8 nA | at most 40 nA |
-| trim range, the smaller side of codes -31 and +31 | 2044 to 2267 nA | at least 1200 nA |
-| drift after trim, 27 C to -40 C and 85 C | up to 287 nA, 23 of 30 seeds over 40 | 40 nA (stretch, missed) |
+| offset at iout before trim (code 0) | -1435 to 1251 nA | printed |
+| offset at iout after trim | 2.36 to 35.0 nA | at most 40 nA |
+| trim range, the smaller side of codes -31 and +31 | 2001 to 2283 nA | at least 1200 nA |
+| drift after trim, 27 C to -40 C and 85 C | up to 205.3 nA, 19 of 30 seeds over 40 | 40 nA (stretch, missed) |
 
 The raw offset's sample sigma is 0.70 uA over these seeds (0.89 uA with the
 draws of the drawn core alone, up to -2098 nA, on commit 6c3a033), so the LSB
@@ -165,11 +173,11 @@ agreement. In run M, on the macro's extraction:
 
 | figure | tt / ss / ff | source |
 |---|---|---|
-| -90 degree frequency, model | 157.40 / 128.77 / 198.86 kHz | model |
-| -90 degree frequency, transistors | 157.24 / 128.62 / 198.57 kHz | macro |
-| agreement | 0.099 / 0.113 / 0.147 % (limit 1 %) | model |
+| -90 degree frequency, model | 157.39 / 128.75 / 198.83 kHz | model |
+| -90 degree frequency, transistors | 157.26 / 128.64 / 198.58 kHz | macro |
+| agreement | 0.082 / 0.091 / 0.125 % (limit 1 %) | model |
 | magnitude deviation, 1 kHz to 1 MHz | 0.142 / 0.131 / 0.154 dB | model |
-| -90 degree frequency over the kit's R and C corners | 123.7 to 207.7 / 128.8 to 216.2 / 118.5 to 198.9 kHz | model |
+| -90 degree frequency over the kit's R and C corners | 123.7 to 207.7 / 128.8 to 216.2 / 118.5 to 198.8 kHz | model |
 | node X capacitance beside C (source excluded) | 47.5 / 49.1 / 45.8 fF | model, from the kit's R and C and every capacitor that the macro's extraction puts on iin |
 | trimmed offset bound, half the largest DAC step | 35.3 / 35.8 / 35.0 nA | model, from the DAC's block run |
 

@@ -554,7 +554,7 @@ to 23 MOhm, below the conveying branches' 52 and 63 MOhm, so each gain node
 fell from 18 to 12 MOhm (schematic). vcp came from a pfet_01v8 diode of 40/1
 at a seventh of the current density of the lvt cascodes that it biases, and
 the room under those cascodes, the diode's drop less the cascode's, shrank by
-about 75 mV from -40 to 85 C at every process corner.
+about 75 mV from -40 to 85 C at every process corner (schematic).
 
 Fix: vcp comes from an lvt diode of 1/2.5, the cascodes' own type, so its
 threshold follows theirs over process and its overdrive grows when hot. At
@@ -573,7 +573,8 @@ the sign-off run inside ``.ci/run`` on commit d2d30fb). What is left at
 The redrawn bias block renumbers the devices of every extraction that holds
 it, so the rin bench's seeds draw other values with the input cells
 unchanged: in that run 4 of 180 seeds fall outside 10 to 100 Ohm, all at p,
-against 15 of 180 before, and rin_n_mismatch is met on this draw.
+against 15 of 180 in the sign-off run on commit a006f68, and rin_n_mismatch
+is met on this draw.
 
 The new crossings at ss 85 C found the outp half's pfet cascodes in triode at
 1.71 V (headroom -13.4 mV, output window -49.3 mV, ``make crossings`` on

@@ -367,10 +367,10 @@ units as D A B C B A D (A the ibias diode xmn0, B the vbp copy xmn1, C the
 vcp copy xmn3), so all three share one centre. The DAC reference xmn4 stands
 next to this group, because its l of 9.68 um cannot share the unit, and the
 weak vcn diode xmn2 follows it. The top row holds the pmos diode xmp0 and its
-copy xmp1 in 10/4 units as D P C P D, followed by the vcp diode xmp2, a single
-pfet_01v8_lvt of 1/2.5. The dummies (D) have every terminal on one rail, so LVS drops
-them. The schematic gives every device in its drawn fingers, because the
-kit's models are binned by finger width. With the diode in 5 um fingers the
+copy xmp1 in 10/4 units as D P C P D, followed by the vcp diode xmp2, a
+single pfet_01v8_lvt of 1/2.5. The dummies (D) have every terminal on one
+rail, so LVS drops them. The schematic gives every device in its drawn
+fingers, because the kit's models are binned by finger width. With the diode in 5 um fingers the
 DAC's step rose to 73.35 nA at tt on the schematic, so xmn4 went from
 l = 9.3 to 9.68 um, which brings it back to 70.5 nA.
 
